@@ -1,0 +1,1 @@
+"""Measurement and model drivers for the Tutrix flash ADC."""

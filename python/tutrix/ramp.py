@@ -1,0 +1,103 @@
+"""Post script of the whole-converter ramp bench."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tutrix import measure
+from tutrix.records import RecordError, read_record
+
+VREFN = 0.8
+LSB = 0.0375
+CODES = 16
+
+# The word on D at a falling CLK edge was decided at the third rising edge before it,
+# because the thermometer register takes it on the next CLKD edge and D one cycle later.
+LATENCY_EDGES = 3
+
+COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready")
+
+
+def read_ramp(path):
+    record = read_record(path, min_rows=10)
+    if len(record.names) != len(COLUMNS):
+        raise RecordError(f"{path}: {len(record.names)} columns, expected {len(COLUMNS)} "
+                          f"({' '.join(COLUMNS)})")
+    return {name: record.column(position) for position, name in enumerate(COLUMNS)}
+
+
+def ramp_words(columns, vdd):
+    """(VIN at the deciding edge, code, READY) for every word on D."""
+    time = columns["time"]
+    rising = measure.clock_edges(time, columns["clk"], vdd, rising=True)
+    falling = measure.clock_edges(time, columns["clk"], vdd, rising=False)
+
+    # pair each falling edge with the rising edge that decided its word
+    earlier = np.searchsorted(rising, falling, side="left")
+    usable = earlier >= LATENCY_EDGES
+    captures = falling[usable]
+    deciding = rising[earlier[usable] - LATENCY_EDGES]
+
+    bits = [columns[f"d{bit}"] for bit in range(4)]
+    codes = measure.sample_words(time, bits, captures, vdd)
+    ready = measure.logic_levels(time, columns["ready"], captures, vdd)
+    inputs = measure.sample(time, columns["vin"], deciding)
+    return inputs, codes, ready
+
+
+def measure_ramp(path, vdd):
+    """Figures of a rising ramp, as (name, value) pairs in print order."""
+    inputs, codes, ready = ramp_words(read_ramp(path), vdd)
+    inputs, codes = inputs[ready], codes[ready]
+    if codes.size == 0:
+        raise measure.MeasurementError("no word has READY high")
+    if codes[0] != 0:
+        raise measure.MeasurementError(
+            f"the first READY word is code {codes[0]}, not 0, at VIN = {inputs[0]:.4f} V")
+
+    figures = [
+        ("ready_words", codes.size),
+        ("missing_codes", len(measure.missing_codes(codes, CODES))),
+        ("monotonic_errors", measure.monotonic_errors(codes)),
+    ]
+    levels = measure.transition_levels(inputs, codes, CODES - 1)
+    figures += [(f"transition_{k}_mv", level * 1e3)
+                for k, level in enumerate(levels, start=1) if not np.isnan(level)]
+    return figures, levels
+
+
+def format_figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        return f"{name} = {value}"
+    return f"{name} = {value:.4f}"
+
+
+def main():
+    try:
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as error:
+        print(f"ramp: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except ValueError:
+        print(f"ramp: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number",
+              file=sys.stderr)
+        return 1
+
+    try:
+        figures, levels = measure_ramp(directory / "ramp.dat", vdd)
+        for name, value in figures:
+            print(format_figure(name, value))
+        worst = measure.worst_transition_lsb(levels, VREFN, LSB)
+    except (RecordError, measure.MeasurementError) as error:
+        print(f"ramp: {error}", file=sys.stderr)
+        return 1
+
+    print(format_figure("worst_transition_lsb", worst))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
