@@ -7,25 +7,28 @@ xbias VDD VSS PD VBN BIASOK tutrix_bias
 xclock VDD VSS CLK PD CLKL CLKD tutrix_clock
 xrefsw VDD VSS VREFP TOP PD tutrix_refswitch
 
-* slice power-down, driven once for all fifteen SR latches
+* slice power-down, driven once for all fifteen slices
+* PD also puts every preamplifier in its bypass state, with headers and tail switch off,
+* because the tail alone leaks about 2 uA a slice at ff and 125 C with VBN at ground.
 xpdb PD VSS VSS VDD VDD PDB sky130_fd_sc_hd__inv_2
+xbypx BYPQ PD VSS VSS VDD VDD BYPX sky130_fd_sc_hd__or2_2
 
 * slice k joins tap k-1 to tap k and compares VIN with tap k
-xs1 VDD VSS VIN1 VREFN TAP1 VBN BYPQ PDB CLKL1 T1 tutrix_slice
-xs2 VDD VSS VIN2 TAP1 TAP2 VBN BYPQ PDB CLKL2 T2 tutrix_slice
-xs3 VDD VSS VIN3 TAP2 TAP3 VBN BYPQ PDB CLKL3 T3 tutrix_slice
-xs4 VDD VSS VIN4 TAP3 TAP4 VBN BYPQ PDB CLKL4 T4 tutrix_slice
-xs5 VDD VSS VIN5 TAP4 TAP5 VBN BYPQ PDB CLKL5 T5 tutrix_slice
-xs6 VDD VSS VIN6 TAP5 TAP6 VBN BYPQ PDB CLKL6 T6 tutrix_slice
-xs7 VDD VSS VIN7 TAP6 TAP7 VBN BYPQ PDB CLKL7 T7 tutrix_slice
-xs8 VDD VSS VIN8 TAP7 TAP8 VBN BYPQ PDB CLKL8 T8 tutrix_slice
-xs9 VDD VSS VIN9 TAP8 TAP9 VBN BYPQ PDB CLKL9 T9 tutrix_slice
-xs10 VDD VSS VIN10 TAP9 TAP10 VBN BYPQ PDB CLKL10 T10 tutrix_slice
-xs11 VDD VSS VIN11 TAP10 TAP11 VBN BYPQ PDB CLKL11 T11 tutrix_slice
-xs12 VDD VSS VIN12 TAP11 TAP12 VBN BYPQ PDB CLKL12 T12 tutrix_slice
-xs13 VDD VSS VIN13 TAP12 TAP13 VBN BYPQ PDB CLKL13 T13 tutrix_slice
-xs14 VDD VSS VIN14 TAP13 TAP14 VBN BYPQ PDB CLKL14 T14 tutrix_slice
-xs15 VDD VSS VIN15 TAP14 TAP15 VBN BYPQ PDB CLKL15 T15 tutrix_slice
+xs1 VDD VSS VIN1 VREFN TAP1 VBN BYPX PDB CLKL1 T1 tutrix_slice
+xs2 VDD VSS VIN2 TAP1 TAP2 VBN BYPX PDB CLKL2 T2 tutrix_slice
+xs3 VDD VSS VIN3 TAP2 TAP3 VBN BYPX PDB CLKL3 T3 tutrix_slice
+xs4 VDD VSS VIN4 TAP3 TAP4 VBN BYPX PDB CLKL4 T4 tutrix_slice
+xs5 VDD VSS VIN5 TAP4 TAP5 VBN BYPX PDB CLKL5 T5 tutrix_slice
+xs6 VDD VSS VIN6 TAP5 TAP6 VBN BYPX PDB CLKL6 T6 tutrix_slice
+xs7 VDD VSS VIN7 TAP6 TAP7 VBN BYPX PDB CLKL7 T7 tutrix_slice
+xs8 VDD VSS VIN8 TAP7 TAP8 VBN BYPX PDB CLKL8 T8 tutrix_slice
+xs9 VDD VSS VIN9 TAP8 TAP9 VBN BYPX PDB CLKL9 T9 tutrix_slice
+xs10 VDD VSS VIN10 TAP9 TAP10 VBN BYPX PDB CLKL10 T10 tutrix_slice
+xs11 VDD VSS VIN11 TAP10 TAP11 VBN BYPX PDB CLKL11 T11 tutrix_slice
+xs12 VDD VSS VIN12 TAP11 TAP12 VBN BYPX PDB CLKL12 T12 tutrix_slice
+xs13 VDD VSS VIN13 TAP12 TAP13 VBN BYPX PDB CLKL13 T13 tutrix_slice
+xs14 VDD VSS VIN14 TAP13 TAP14 VBN BYPX PDB CLKL14 T14 tutrix_slice
+xs15 VDD VSS VIN15 TAP14 TAP15 VBN BYPX PDB CLKL15 T15 tutrix_slice
 xseg16 TAP15 TOP VSS tutrix_segment
 
 * estimated wire loads
@@ -92,10 +95,10 @@ cclk12 CLKL12 VSS 2f
 cclk13 CLKL13 VSS 2f
 cclk14 CLKL14 VSS 2f
 cclk15 CLKL15 VSS 2f
-* bias line, PDB and BYPQ run the length of the array (180 um of met1)
+* bias line, PDB and BYPX run the length of the array (180 um of met1)
 cvbn VBN VSS 25f
 cpdb PDB VSS 25f
-cbypq BYPQ VSS 25f
+cbypx BYPX VSS 25f
 * thermometer lines to the back end, about 100 um each
 ct1 T1 VSS 10f
 ct2 T2 VSS 10f

@@ -16,6 +16,8 @@ CLEAN = {
     "transition_6_mv": "1037.5000",
     "transition_11_mv": "1197.5000",
     "transition_15_mv": "1362.5000",
+    "output_setup_ns": "3.9000",
+    "output_hold_ns": "1.1000",
 }
 
 GLITCH = {

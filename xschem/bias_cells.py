@@ -13,6 +13,7 @@ BIAS = dict(
     res_w=1.0, res_l=29.0,
     sense_w=1.0, pull_w=0.42, pull_l=10.0,
     inject_w=0.42, inject_l=1.0, boost_w=16.0,
+    kill_w=1.0, kill_l=10.0,
 )
 REFSWITCH = dict(switch_w=150.0, switch_nf=30)
 CLOCK = dict(delay_w=0.42, delay_l=0.7)
@@ -61,8 +62,12 @@ def bias():
     # start-up injection
     mos(4, 0, "M10", "pfet_01v8", 4.0, 0.5, 1, "KICK", "PD", "VDD", "VDD",
         "cuts the lvt leakage of M9 M27 at ff in power-down")
-    mos(4, 1, "M9", "pfet_01v8", p["inject_w"], p["inject_l"], 1, "NG", "BIASOK", "KICK", "VDD",
-        "injects a bounded current into NG until BIASOK rises")
+    mos(4, 1, "M9", "pfet_01v8", p["inject_w"], p["inject_l"], 1, "NG", "KG", "KICK", "VDD",
+        "injects a bounded current into NG until the core carries current")
+    mos(14, 0, "M30", "pfet_01v8_lvt", p["kill_w"], p["mirror_l"], 1, "KG", "VP", "VDD", "VDD",
+        "core current sensor, a quarter of M2")
+    mos(14, 1, "M31", "nfet_01v8", 0.42, p["kill_l"], 1, "KG", "VDD", "VSS", "VSS",
+        "weak pull-down, holds KG low in power-down")
 
     # VBN boost
     mos(13, 0, "M27", "pfet_01v8_lvt", p["boost_w"], p["mirror_l"], 1, "A27", "VP", "KICK", "VDD",

@@ -23,7 +23,7 @@ def tap_error_mv(path):
         raise RecordError(f"{path}: {len(record.names)} columns, expected {len(TAPS) + 1}")
     time = record.time
     window = (time >= DC_WINDOW[0]) & (time <= DC_WINDOW[1])
-    if np.count_nonzero(window) < 2:
+    if time[0] > DC_WINDOW[0] or time[-1] < DC_WINDOW[1] or np.count_nonzero(window) < 2:
         raise RecordError(f"{path}: the record does not cover {DC_WINDOW[0] * 1e9:.0f} to "
                           f"{DC_WINDOW[1] * 1e9:.0f} ns")
     errors = [np.mean(record.column(position)[window]) - (VREFN + tap * LSB)
@@ -40,14 +40,17 @@ def main():
         return 1
 
     try:
-        print(format_figure("tap_error_mv", tap_error_mv(directory / "taps.dat")))
+        tap_error = tap_error_mv(directory / "taps.dat")
         figures, levels = measure_ramp(directory / "ramp.dat", vdd)
-        for name, value in figures:
-            print(format_figure(name, value))
-        print(format_figure("worst_transition_lsb", measure.worst_transition_lsb(levels, VREFN, LSB)))
+        worst = measure.worst_transition_lsb(levels, VREFN, LSB)
     except (RecordError, measure.MeasurementError) as error:
         print(f"bypass: {error}", file=sys.stderr)
         return 1
+
+    print(format_figure("tap_error_mv", tap_error))
+    for name, value in figures:
+        print(format_figure(name, value))
+    print(format_figure("worst_transition_lsb", worst))
     return 0
 
 

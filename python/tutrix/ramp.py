@@ -47,9 +47,32 @@ def ramp_words(columns, vdd):
     return inputs, codes, ready
 
 
+def output_timing(columns, vdd):
+    """Least setup and hold of D and READY about the falling CLK edge that captures them.
+
+    Only edges from the first READY rise on count, since D is held at 0 in reset.
+    """
+    time = columns["time"]
+    falling = measure.clock_edges(time, columns["clk"], vdd, rising=False)
+    outputs = [columns[f"d{bit}"] for bit in range(4)] + [columns["ready"]]
+    changes = np.sort(np.concatenate([measure.crossings(time, signal, vdd / 2, rising)
+                                      for signal in outputs for rising in (True, False)]))
+    ready = measure.crossings(time, columns["ready"], vdd / 2, rising=True)
+    if ready.size == 0 or changes.size == 0:
+        raise measure.MeasurementError("D and READY never change")
+    edges = falling[(falling > ready[0]) & (falling < changes[-1])]
+    if edges.size == 0:
+        raise measure.MeasurementError("no falling CLK edge after READY rises")
+    before = np.searchsorted(changes, edges, side="left")
+    setup = edges - changes[before - 1]
+    hold = changes[before] - edges
+    return float(setup.min()), float(hold.min())
+
+
 def measure_ramp(path, vdd):
     """Figures of a rising ramp, as (name, value) pairs in print order."""
-    inputs, codes, ready = ramp_words(read_ramp(path), vdd)
+    columns = read_ramp(path)
+    inputs, codes, ready = ramp_words(columns, vdd)
     inputs, codes = inputs[ready], codes[ready]
     if codes.size == 0:
         raise measure.MeasurementError("no word has READY high")
@@ -62,6 +85,8 @@ def measure_ramp(path, vdd):
         ("missing_codes", len(measure.missing_codes(codes, CODES))),
         ("monotonic_errors", measure.monotonic_errors(codes)),
     ]
+    setup, hold = output_timing(columns, vdd)
+    figures += [("output_setup_ns", setup * 1e9), ("output_hold_ns", hold * 1e9)]
     levels = measure.transition_levels(inputs, codes, CODES - 1)
     figures += [(f"transition_{k}_mv", level * 1e3)
                 for k, level in enumerate(levels, start=1) if not np.isnan(level)]

@@ -1,0 +1,64 @@
+"""Post script of the power bench: codes of the near-Nyquist sine on transistors."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tutrix import measure
+from tutrix.ramp import format_figure
+from tutrix.records import RecordError, read_record
+
+COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready", "tap8")
+
+# 32 words, a whole number of sine cycles, taken on the falling CLK edges in this window
+WINDOW = (192e-9, 351e-9)
+WORDS = 32
+TAP8 = 0.8 + 8 * 0.0375
+
+
+def read_sine(path):
+    record = read_record(path, min_rows=10)
+    if len(record.names) != len(COLUMNS):
+        raise RecordError(f"{path}: {len(record.names)} columns, expected {len(COLUMNS)}")
+    return {name: record.column(position) for position, name in enumerate(COLUMNS)}
+
+
+def sine_figures(columns, vdd):
+    time = columns["time"]
+    falling = measure.clock_edges(time, columns["clk"], vdd, rising=False)
+    captures = falling[(falling >= WINDOW[0]) & (falling <= WINDOW[1])]
+    if captures.size != WORDS:
+        raise measure.MeasurementError(f"{captures.size} falling CLK edges in the window, expected {WORDS}")
+    if not np.all(measure.logic_levels(time, columns["ready"], captures, vdd)):
+        raise measure.MeasurementError("READY is low inside the sine window")
+    codes = measure.sample_words(time, [columns[f"d{bit}"] for bit in range(4)], captures, vdd)
+
+    window = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    tap = columns["tap8"][window]
+    return [
+        ("sine_sndr_db", measure.sndr_db(codes, window="rect")),
+        ("sine_codes_seen", len(np.unique(codes))),
+        ("tap8_peak_mv", 1e3 * float(np.max(np.abs(tap - TAP8)))),
+    ]
+
+
+def main():
+    try:
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"sine: SIGNOFF_DIR and a numeric SIGNOFF_VDD are needed ({error})", file=sys.stderr)
+        return 1
+    try:
+        for name, value in sine_figures(read_sine(directory / "sine.dat"), vdd):
+            print(format_figure(name, value))
+    except (RecordError, measure.MeasurementError) as error:
+        print(f"sine: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

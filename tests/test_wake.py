@@ -1,0 +1,126 @@
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+from tutrix import wake
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import make_bench_cases as bench_cases  # noqa: E402
+
+
+def run_wake(directory, monkeypatch, capsys, vdd="1.8"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    status = wake.main()
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
+    return status, printed, output.err
+
+
+def ready_delay_ns(wait):
+    # PD falls 2 ns after a CLK rise, and READY comes 8.6 ns after its first word's decision
+    return 5 * wait + 8.6 - 2.0
+
+
+# known delays and words
+
+def test_two_wakes(cases, tmp_path, monkeypatch, capsys):
+    shutil.copy(cases / "wake_two.dat", tmp_path / "wake.dat")
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status == 0, error
+    assert float(printed["ready_1_ns"]) == pytest.approx(21.6, abs=1e-3)
+    assert float(printed["ready_2_ns"]) == pytest.approx(31.6, abs=1e-3)
+    assert float(printed["ready_ns"]) == pytest.approx(31.6, abs=1e-3)
+    assert printed["ready_words"] == "22"
+    assert printed["bad_ready_codes"] == "0"
+
+
+@pytest.mark.parametrize("waits", [(5, 3), (2, 7), (7, 2)])
+def test_worst_delay_in_either_order(tmp_path, monkeypatch, capsys, waits):
+    bench_cases.write_wake(tmp_path / "wake.dat", waits=waits)
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status == 0, error
+    delays = [ready_delay_ns(wait) for wait in waits]
+    assert float(printed["ready_1_ns"]) == pytest.approx(delays[0], abs=1e-3)
+    assert float(printed["ready_2_ns"]) == pytest.approx(delays[1], abs=1e-3)
+    assert float(printed["ready_ns"]) == pytest.approx(max(delays), abs=1e-3)
+
+    # 6 words after start-up, then each stretch loses the words it waits for
+    assert printed["ready_words"] == str(30 - sum(waits))
+
+
+# wrong words
+
+@pytest.mark.parametrize("wrong_codes, flipped_bits, bad", [
+    ({6: 2}, {}, 1),
+    ({}, {20: 9}, 1),
+    ({6: 2}, {20: 9}, 2),
+    ({15: 9}, {16: 3}, 0),
+])
+def test_wrong_ready_words(tmp_path, monkeypatch, capsys, wrong_codes, flipped_bits, bad):
+    # words 6 and 20 have READY high, words 15 and 16 are decided before READY rises again
+    for word, code in wrong_codes.items():
+        assert code != bench_cases.wake_code(word)
+    bench_cases.write_wake(tmp_path / "wake.dat", wrong_codes=wrong_codes,
+                           flipped_bits=flipped_bits)
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status == 0, error
+    assert printed["bad_ready_codes"] == str(bad)
+    assert printed["ready_words"] == "22"
+
+
+# records that cannot be measured
+
+def test_ready_never_rises_after_second_wake(tmp_path, monkeypatch, capsys):
+    bench_cases.write_wake(tmp_path / "wake.dat", waits=(3, None))
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert "READY never rises after PD falls at 144.5 ns" in error
+    assert printed == {}
+
+
+def test_no_wake_in_record(tmp_path, monkeypatch, capsys):
+    bench_cases.write_wake(tmp_path / "wake.dat", pulses=(), waits=())
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert "PD never falls" in error
+    assert printed == {}
+
+
+def test_missing_record(tmp_path, monkeypatch, capsys):
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert "no such record" in error
+    assert printed == {}
+
+
+def cut_inside_line(lines):
+    middle = len(lines) // 2
+    return lines[:middle] + [lines[middle][:60]]
+
+
+def drop_clkd(lines):
+    return [" ".join(line.split()[:9] + line.split()[10:]) for line in lines]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (cut_inside_line, "values, expected 25"),
+    (drop_clkd, "24 columns, expected 25"),
+])
+def test_garbled_record(cases, tmp_path, monkeypatch, capsys, garble, message):
+    lines = (cases / "wake_two.dat").read_text().splitlines()
+    (tmp_path / "wake.dat").write_text("\n".join(garble(lines)) + "\n")
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert message in error
+    assert printed == {}
+
+
+def test_supply_not_a_number(cases, tmp_path, monkeypatch, capsys):
+    shutil.copy(cases / "wake_two.dat", tmp_path / "wake.dat")
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys, vdd="1.8V")
+    assert status != 0
+    assert "SIGNOFF_VDD" in error
+    assert printed == {}
