@@ -77,3 +77,51 @@ First round
      - CI time
      - The ramps run in parallel under signoff, and planted faults aim at short benches.
      - CI time in the README
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A near-Nyquist sine slews the inputs of the large preamplifier pairs, and their gate
+       capacitance pushes charge into the ladder taps. With fixed taps in the model, no row sees it.
+     - SNDR near Nyquist
+     - The power bench drives a -0.5 dBFS sine at 93.75 MHz, reads 32 words on transistors and
+       prints their SNDR and the peak excursion of tap 8.
+     - ``power`` bench (``sine_sndr_db``, ``tap8_peak_mv``); the model's tap coupling is pending
+       with the model
+   * - S2
+     - The macro has no output clock, and D changes 3.6 to 6 ns after the rising CLK edge, so a user
+       capturing on the rising edge can take a half-changed word.
+     - wrong words with READY high
+     - D and READY are captured on the falling CLK edge, as the datasheet says.
+     - ``ramp`` bench prints setup and hold of D and READY to that edge at every corner, held by the
+       project's rows ``output_setup`` and ``output_hold``
+   * - S3
+     - During a slow supply ramp with PD low, BIASOK rises near 1.2 V and READY follows while VDD is
+       still below the converter's range.
+     - READY high with codes invalid
+     - A supply-level detector in the back end's reset.
+     - pending: the detector and a slow-ramp case are not built yet
+   * - S4
+     - BIASOK can rise early while the reference is still settling, and a PD pulse of a few ns may
+       not clear BIASOK before VBN restarts from ground.
+     - READY high with codes invalid
+     - PD forces BIASOK low at once (a NOR with PD), and the reference must settle within 55 ns of
+       BIASOK rising.
+     - ``startup`` bench, held by the project's rows ``bias_settle_after_ok`` and
+       ``bias_pd_pulse``
+   * - S5
+     - After BYP falls at ss, the fifteen tails and headers switch together and disturb VBN, and no
+       bench checks READY after a BYP change away from typical.
+     - READY high with codes invalid
+     - The ``wake`` bench toggles BYP both ways at every corner and counts wrong READY-high words.
+     - ``wake`` bench, row wake_valid

@@ -12,8 +12,7 @@ BIAS = dict(
     mirror_w=4.0, mirror_l=1.0, cascode_w=4.0, cascode_l=0.5, cascode_bias_w=0.5,
     res_w=1.0, res_l=29.0,
     sense_w=1.0, pull_w=0.42, pull_l=10.0,
-    inject_w=0.42, inject_l=1.0, boost_w=16.0,
-    kill_w=1.0, kill_l=10.0,
+    inject_w=0.42, inject_l=0.5, boost_w=16.0, boost_l=1.0,
 )
 REFSWITCH = dict(switch_w=150.0, switch_nf=30)
 CLOCK = dict(delay_w=0.42, delay_l=0.7)
@@ -31,7 +30,8 @@ def bias():
         s.mos(*place(column, row), *args, **kwargs)
 
     # beta multiplier core
-    mos(0, 0, "M1", "pfet_01v8_lvt", p["mirror_w"], p["mirror_l"], 1, "A1", "VP", "VDD", "VDD")
+    mos(0, 0, "M1", "pfet_01v8_lvt", p["mirror_w"], p["mirror_l"], 1, "A1", "VP", "VDD", "VDD",
+        "lvt and short L, so VP stays small and leaves headroom at ss")
     mos(1, 0, "M2", "pfet_01v8_lvt", p["mirror_w"], p["mirror_l"], 1, "A2", "VP", "VDD", "VDD")
     mos(0, 1, "M21", "pfet_01v8_lvt", p["cascode_w"], p["cascode_l"], 1, "NG", "VPC", "A1", "VDD",
         "cascodes hold the current over the supply ramp")
@@ -47,7 +47,7 @@ def bias():
     mos(11, 0, "M23", "pfet_01v8_lvt", p["cascode_bias_w"], p["mirror_l"], 1, "VPC", "VPC", "VDD", "VDD",
         "narrow, so M1 M2 M5 keep their saturation margin")
     mos(11, 2, "M24", "nfet_01v8", p["core_nw"], p["core_nl"], 1, "VPC", "NG", "VSS", "VSS")
-    mos(12, 0, "M26", "pfet_01v8", 0.42, 0.15, 1, "VPC", "PDB", "VDD", "VDD")
+    mos(12, 0, "M26", "pfet_01v8", 0.42, 0.15, 1, "VPC", "PDB", "VDD", "VDD", "parks VPC at VDD in power-down")
 
     # output branch
     mos(2, 0, "M5", "pfet_01v8_lvt", p["mirror_w"], p["mirror_l"], 1, "A5", "VP", "VDD", "VDD")
@@ -61,16 +61,12 @@ def bias():
 
     # start-up injection
     mos(4, 0, "M10", "pfet_01v8", 4.0, 0.5, 1, "KICK", "PD", "VDD", "VDD",
-        "cuts the lvt leakage of M9 M27 at ff in power-down")
-    mos(4, 1, "M9", "pfet_01v8", p["inject_w"], p["inject_l"], 1, "NG", "KG", "KICK", "VDD",
-        "injects a bounded current into NG until the core carries current")
-    mos(14, 0, "M30", "pfet_01v8_lvt", p["kill_w"], p["mirror_l"], 1, "KG", "VP", "VDD", "VDD",
-        "core current sensor, a quarter of M2")
-    mos(14, 1, "M31", "nfet_01v8", 0.42, p["kill_l"], 1, "KG", "VDD", "VSS", "VSS",
-        "weak pull-down, holds KG low in power-down")
+        "BIASOK is low in power-down, so this switch keeps M9 and M27 off")
+    mos(4, 1, "M9", "pfet_01v8", p["inject_w"], p["inject_l"], 1, "NG", "BIASOK", "KICK", "VDD",
+        "injects a bounded current into NG until BIASOK rises")
 
     # VBN boost
-    mos(13, 0, "M27", "pfet_01v8_lvt", p["boost_w"], p["mirror_l"], 1, "A27", "VP", "KICK", "VDD",
+    mos(13, 0, "M27", "pfet_01v8_lvt", p["boost_w"], p["boost_l"], 1, "A27", "VP", "KICK", "VDD",
         "extra mirror copy charges the tail gates until BIASOK rises")
     mos(13, 1, "M29", "pfet_01v8", 1.0, 0.15, 1, "VBN", "BIASOK", "A27", "VDD")
 

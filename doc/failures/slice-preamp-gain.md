@@ -1,7 +1,7 @@
 # Slice: preamplifier gain below 5 with the first sizing
 
 ## Cause
-The first preamplifier had a 12/1.25 um nfet_01v8_lvt pair and 20 um long res_high_po loads (about 7.9 kOhm with the header). At 50 uA a side the pair ran at a gm/Id of only 10 /V, so the gain was 3.7 at tt, under the specification's 5 before any corner was tried.
+The first preamplifier had a 12/1.25 um nfet_01v8_lvt pair and 20 um long res_high_po loads (about 7.9 kOhm with the header). At 50 uA a side the pair ran at a gm/Id of only 10 /V, so the gain was 3.7 at tt, under the gain of 5 that the offset budget assumes, before any corner was tried.
 
 ## Fix
 The pair became 20/0.8 um in four fingers (16 um2 a device, so the offset budget still holds) and the loads 31 um long at 1 um wide. The shorter, wider pair reaches a gm/Id of about 14.5 /V. The larger drop across the loads still leaves the outputs at 1.0 V or more with a 1.4 V input at ss, 1.62 V, -40 C.
