@@ -8,10 +8,14 @@ HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists backend ramp-tt test pytest signoff clean
+.PHONY: all netlists schematics backend ramp-tt test pytest signoff clean
 all: netlists backend cosim
 
 netlists: $(NETLISTS)
+
+# leaf schematics, typed out by the scripts beside them
+schematics:
+	cd xschem && $(PYTHON) slice_cells.py && $(PYTHON) bias_cells.py
 
 # xschem exits non-zero on some good runs, so the netlist itself is checked
 build/xschem/%.spice: xschem/%.sch

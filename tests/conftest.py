@@ -15,3 +15,13 @@ def root():
 @pytest.fixture
 def cases():
     return ROOT / "tests" / "cases"
+
+
+def run_main(module, directory, monkeypatch, capsys, vdd="1.8"):
+    """Run a post script's main() on a run folder; (status, printed figures, stderr)."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    status = module.main()
+    output = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
+    return status, printed, output.err

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import run_main
 from tutrix import bypass
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -11,12 +12,7 @@ import make_bench_cases as bench_cases  # noqa: E402
 
 
 def run_bypass(directory, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    status = bypass.main()
-    output = capsys.readouterr()
-    printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
-    return status, printed, output.err
+    return run_main(bypass, directory, monkeypatch, capsys)
 
 
 @pytest.fixture

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import run_main
 from tutrix import sine
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -15,12 +16,7 @@ LSB = 0.0375
 
 
 def run_sine(directory, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    status = sine.main()
-    output = capsys.readouterr()
-    printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
-    return status, printed, output.err
+    return run_main(sine, directory, monkeypatch, capsys)
 
 
 def ideal_codes():

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import run_main
 from tutrix import wake
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -11,12 +12,7 @@ import make_bench_cases as bench_cases  # noqa: E402
 
 
 def run_wake(directory, monkeypatch, capsys, vdd="1.8"):
-    monkeypatch.setenv("SIGNOFF_DIR", str(directory))
-    monkeypatch.setenv("SIGNOFF_VDD", vdd)
-    status = wake.main()
-    output = capsys.readouterr()
-    printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
-    return status, printed, output.err
+    return run_main(wake, directory, monkeypatch, capsys, vdd)
 
 
 def ready_delay_ns(wait):

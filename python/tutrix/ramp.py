@@ -1,13 +1,11 @@
 """Post script of the whole-converter ramp bench."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from tutrix import measure
-from tutrix.records import RecordError, read_record
+from tutrix import measure, post
+from tutrix.records import read_columns
 
 VREFN = 0.8
 LSB = 0.0375
@@ -21,24 +19,22 @@ COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready")
 
 
 def read_ramp(path):
-    record = read_record(path, min_rows=10)
-    if len(record.names) != len(COLUMNS):
-        raise RecordError(f"{path}: {len(record.names)} columns, expected {len(COLUMNS)} "
-                          f"({' '.join(COLUMNS)})")
-    return {name: record.column(position) for position, name in enumerate(COLUMNS)}
+    return read_columns(path, COLUMNS)
+
+
+def word_edges(time, clock, vdd):
+    """Falling CLK edges that capture a word on D, and the rising edge that decided each."""
+    rising = measure.clock_edges(time, clock, vdd, rising=True)
+    falling = measure.clock_edges(time, clock, vdd, rising=False)
+    earlier = np.searchsorted(rising, falling, side="left")
+    usable = earlier >= LATENCY_EDGES
+    return falling[usable], rising[earlier[usable] - LATENCY_EDGES]
 
 
 def ramp_words(columns, vdd):
     """(VIN at the deciding edge, code, READY) for every word on D."""
     time = columns["time"]
-    rising = measure.clock_edges(time, columns["clk"], vdd, rising=True)
-    falling = measure.clock_edges(time, columns["clk"], vdd, rising=False)
-
-    # pair each falling edge with the rising edge that decided its word
-    earlier = np.searchsorted(rising, falling, side="left")
-    usable = earlier >= LATENCY_EDGES
-    captures = falling[usable]
-    deciding = rising[earlier[usable] - LATENCY_EDGES]
+    captures, deciding = word_edges(time, columns["clk"], vdd)
 
     bits = [columns[f"d{bit}"] for bit in range(4)]
     codes = measure.sample_words(time, bits, captures, vdd)
@@ -93,35 +89,14 @@ def measure_ramp(path, vdd):
     return figures, levels
 
 
-def format_figure(name, value):
-    if isinstance(value, (int, np.integer)):
-        return f"{name} = {value}"
-    return f"{name} = {value:.4f}"
+def figures(directory, vdd):
+    found, levels = measure_ramp(directory / "ramp.dat", vdd)
+    yield from found
+    yield "worst_transition_lsb", measure.worst_transition_lsb(levels, VREFN, LSB)
 
 
 def main():
-    try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as error:
-        print(f"ramp: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    except ValueError:
-        print(f"ramp: SIGNOFF_VDD = {os.environ['SIGNOFF_VDD']!r} is not a number",
-              file=sys.stderr)
-        return 1
-
-    try:
-        figures, levels = measure_ramp(directory / "ramp.dat", vdd)
-        for name, value in figures:
-            print(format_figure(name, value))
-        worst = measure.worst_transition_lsb(levels, VREFN, LSB)
-    except (RecordError, measure.MeasurementError) as error:
-        print(f"ramp: {error}", file=sys.stderr)
-        return 1
-
-    print(format_figure("worst_transition_lsb", worst))
-    return 0
+    return post.run("ramp", figures)
 
 
 if __name__ == "__main__":

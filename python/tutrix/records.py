@@ -86,3 +86,12 @@ def read_record(path, columns=(), min_rows=2):
     for name in columns:
         record.index(name)
     return record
+
+
+def read_columns(path, columns, min_rows=10):
+    """A record whose columns are exactly these, by position, as a dict of arrays."""
+    record = read_record(path, min_rows=min_rows)
+    if len(record.names) != len(columns):
+        raise RecordError(f"{path}: {len(record.names)} columns, expected {len(columns)} "
+                          f"({' '.join(columns)})")
+    return {name: record.column(position) for position, name in enumerate(columns)}

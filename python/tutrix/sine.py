@@ -1,14 +1,11 @@
 """Post script of the power bench: codes of the near-Nyquist sine on transistors."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from tutrix import measure
-from tutrix.ramp import format_figure
-from tutrix.records import RecordError, read_record
+from tutrix import measure, post
+from tutrix.records import read_columns
 
 COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready", "tap8")
 
@@ -19,10 +16,7 @@ TAP8 = 0.8 + 8 * 0.0375
 
 
 def read_sine(path):
-    record = read_record(path, min_rows=10)
-    if len(record.names) != len(COLUMNS):
-        raise RecordError(f"{path}: {len(record.names)} columns, expected {len(COLUMNS)}")
-    return {name: record.column(position) for position, name in enumerate(COLUMNS)}
+    return read_columns(path, COLUMNS)
 
 
 def sine_figures(columns, vdd):
@@ -44,20 +38,12 @@ def sine_figures(columns, vdd):
     ]
 
 
+def figures(directory, vdd):
+    return sine_figures(read_sine(directory / "sine.dat"), vdd)
+
+
 def main():
-    try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"sine: SIGNOFF_DIR and a numeric SIGNOFF_VDD are needed ({error})", file=sys.stderr)
-        return 1
-    try:
-        for name, value in sine_figures(read_sine(directory / "sine.dat"), vdd):
-            print(format_figure(name, value))
-    except (RecordError, measure.MeasurementError) as error:
-        print(f"sine: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return post.run("sine", figures)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,12 @@
 """Post script of the wake-up bench: READY delay and READY-high words that are wrong."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from tutrix import measure
-from tutrix.ramp import CODES, LATENCY_EDGES, LSB, VREFN, format_figure
-from tutrix.records import RecordError, read_record
+from tutrix import measure, post
+from tutrix.ramp import CODES, LSB, VREFN, word_edges
+from tutrix.records import read_columns
 
 SLICES = CODES - 1
 COLUMNS = ("time", "vin", "clk", "pd", "d0", "d1", "d2", "d3", "ready", "clkd") + tuple(
@@ -16,10 +14,7 @@ COLUMNS = ("time", "vin", "clk", "pd", "d0", "d1", "d2", "d3", "ready", "clkd") 
 
 
 def read_wake(path):
-    record = read_record(path, min_rows=10)
-    if len(record.names) != len(COLUMNS):
-        raise RecordError(f"{path}: {len(record.names)} columns, expected {len(COLUMNS)}")
-    return {name: record.column(position) for position, name in enumerate(COLUMNS)}
+    return read_columns(path, COLUMNS)
 
 
 def input_code(vin):
@@ -45,14 +40,8 @@ def ready_delays(columns, vdd):
 def bad_words(columns, vdd):
     """READY-high words whose code, or raw thermometer, differs from the input's."""
     time = columns["time"]
-    rising = measure.clock_edges(time, columns["clk"], vdd, rising=True)
-    falling = measure.clock_edges(time, columns["clk"], vdd, rising=False)
+    captures, deciding = word_edges(time, columns["clk"], vdd)
     strobes = measure.clock_edges(time, columns["clkd"], vdd, rising=True)
-
-    earlier = np.searchsorted(rising, falling, side="left")
-    usable = earlier >= LATENCY_EDGES
-    captures = falling[usable]
-    deciding = rising[earlier[usable] - LATENCY_EDGES]
 
     # the thermometer register takes each word on the first CLKD edge after its decision
     taken = np.searchsorted(strobes, deciding, side="right")
@@ -71,28 +60,19 @@ def bad_words(columns, vdd):
     return int(np.count_nonzero(wrong & ready)), int(np.count_nonzero(ready))
 
 
-def main():
-    try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"wake: SIGNOFF_DIR and a numeric SIGNOFF_VDD are needed ({error})", file=sys.stderr)
-        return 1
-
-    try:
-        columns = read_wake(directory / "wake.dat")
-        delays = ready_delays(columns, vdd)
-        bad, ready_words = bad_words(columns, vdd)
-    except (RecordError, measure.MeasurementError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-
+def figures(directory, vdd):
+    columns = read_wake(directory / "wake.dat")
+    delays = ready_delays(columns, vdd)
+    bad, ready_words = bad_words(columns, vdd)
     for index, delay in enumerate(delays, start=1):
-        print(format_figure(f"ready_{index}_ns", delay * 1e9))
-    print(format_figure("ready_ns", float(delays.max() * 1e9)))
-    print(format_figure("ready_words", ready_words))
-    print(format_figure("bad_ready_codes", bad))
-    return 0
+        yield f"ready_{index}_ns", delay * 1e9
+    yield "ready_ns", float(delays.max() * 1e9)
+    yield "ready_words", ready_words
+    yield "bad_ready_codes", bad
+
+
+def main():
+    return post.run("wake", figures)
 
 
 if __name__ == "__main__":

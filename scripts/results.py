@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Copies a sign-off run's table of rows into README.md between its results markers.
+
+Usage: python3 scripts/results.py RUN_FOLDER COMMIT DATE, where RUN_FOLDER is the run's out folder
+(build/signoff/tutrix of a `make test` run) and COMMIT names the commit that was run.
+"""
+
+import json
+import sys
+from pathlib import Path
+
+README = Path(__file__).resolve().parents[1] / "README.md"
+BEGIN = "<!-- results: written by scripts/results.py -->"
+END = "<!-- end of results -->"
+
+
+def section(run, commit, date):
+    table = (run / "spec" / "table.md").read_text().strip()
+    verdict = json.loads((run / "report.json").read_text())["verdict"]
+    return "\n".join([
+        BEGIN,
+        f"Every figure below comes from one run of `make test` on commit {commit} ({date}), whose verdict "
+        f"was SIGNOFF {verdict}. \"Schematic\" marks a figure simulated from the schematic netlists, with no "
+        "layout extracted yet. Rows that are not met stand in signoff/pending with their reasons.",
+        "",
+        table,
+        END,
+    ])
+
+
+def main():
+    if len(sys.argv) != 4:
+        sys.exit(__doc__)
+    run, commit, date = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
+    text = README.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit("README.md has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    README.write_text(head + section(run, commit, date) + tail)
+
+
+if __name__ == "__main__":
+    main()

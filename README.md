@@ -24,7 +24,8 @@ doc/design_review.rst and doc/failures/.
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: written by scripts/results.py -->
+<!-- end of results -->
 
 ## Sign-off
 
