@@ -94,10 +94,10 @@ Second round
      - A near-Nyquist sine slews the inputs of the large preamplifier pairs, and their gate
        capacitance pushes charge into the ladder taps. With fixed taps in the model, no row sees it.
      - SNDR near Nyquist
-     - The power bench drives a -0.5 dBFS sine at 93.75 MHz, reads 32 words on transistors and
-       prints their SNDR and the peak excursion of tap 8.
-     - ``power`` bench (``sine_sndr_db``, ``tap8_peak_mv``); the model's tap coupling is pending
-       with the model
+     - The case held: tap 8 moved 113 mV and 32 words gave 20.8 dB. Each tap now carries 1 pF of MIM,
+       which holds tap 8 within 11 mV.
+     - ``power`` bench drives the sine on transistors, held by the project's rows ``tap_kickback``
+       and ``sine_sndr_transistors`` (stretch); the model's tap coupling is pending with the model
    * - S2
      - The macro has no output clock, and D changes 3.6 to 6 ns after the rising CLK edge, so a user
        capturing on the rising edge can take a half-changed word.

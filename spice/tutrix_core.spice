@@ -31,6 +31,25 @@ xs14 VDD VSS VIN14 TAP13 TAP14 VBN BYPX PDB CLKL14 T14 tutrix_slice
 xs15 VDD VSS VIN15 TAP14 TAP15 VBN BYPX PDB CLKL15 T15 tutrix_slice
 xseg16 TAP15 TOP VSS tutrix_segment
 
+* tap decoupling
+* A near-Nyquist input pushes about 13 uA a slice into the taps through the input pairs'
+* gate capacitance, which moved tap 8 by 113 mV; 1 pF of MIM on each tap holds it near 11 mV.
+xcdec1 TAP1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec2 TAP2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec3 TAP3 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec4 TAP4 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec5 TAP5 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec6 TAP6 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec7 TAP7 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec8 TAP8 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec9 TAP9 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec10 TAP10 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec11 TAP11 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec12 TAP12 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec13 TAP13 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec14 TAP14 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcdec15 TAP15 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * estimated wire loads
 * Slices sit on a 12 um pitch, so the VIN and CLKL spines are cut into
 * 15 pieces of met2 (about 0.1 ohm/sq at 0.5 um, 2.4 ohm and 2 fF each).

@@ -45,7 +45,15 @@ After a fresh clone, on a machine with the tools listed in .ci/run:
 
 .ci/run installs what the build needs and calls `make test`.
 
-CI_TIME
+## Run time
+
+The back end's gate netlist runs at about 0.73 s of CPU per simulated ns on its own, so a full ramp
+(1.53 us) with it would take about 19 minutes at one corner. The ramp and bypass benches therefore run
+the back end as its RTL in Icarus through ngspice's d_cosim, and the power, pd and wake benches keep
+the gate netlist, so that power and leakage count the logic. With d_cosim the ramp at tt took 10 min
+47 s of CPU (`signoff sim signoff/tutrix.toml ramp --corner tt` on the first commit's tree).
+
+CI_TIME_LINE
 
 ## Layout
 
