@@ -11,3 +11,7 @@ Each tap carries a 1 pF MIM capacitor (cap_mim_m3_1, 22 x 22 um) to VSS. The sam
 ## Run
 
 `signoff sim signoff/tutrix.toml power --corner tt`, before and after the capacitors.
+
+## Bypass tap error
+
+Before the capacitors, the bypass bench found the worst tap 4.5 mV from its level at tt against the project's 3.75 mV row. The taps bowed mid-ladder only while the latches clocked; a static operating point of a slice in bypass draws under 0.1 nA from its tap, so the latches' kickback through the bypass gates was the cause. The same 1 pF per tap holds it: `signoff sim signoff/tutrix.toml bypass --corner tt` after the capacitors gave 3.04 mV, with 0 missing codes and a worst transition of 0.20 LSB.
