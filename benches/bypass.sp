@@ -13,7 +13,7 @@ save v(VIN) v(CLK) v(D0) v(D1) v(D2) v(D3) v(READY) v(xdut.xcore.tap1) v(xdut.xc
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=16
 wrdata ramp.dat v(VIN) v(CLK) v(D0) v(D1) v(D2) v(D3) v(READY)
 wrdata taps.dat v(xdut.xcore.tap1) v(xdut.xcore.tap4) v(xdut.xcore.tap8) v(xdut.xcore.tap12) v(xdut.xcore.tap15)
 .endc

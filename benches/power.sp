@@ -22,7 +22,7 @@ echo "active_mw = $&active_mw"
 echo "ladder_mw = $&ladder_mw"
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=16
 wrdata sine.dat v(VIN) v(CLK) v(D0) v(D1) v(D2) v(D3) v(READY) v(xdut.xcore.tap8)
 .endc
 .end

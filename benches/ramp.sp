@@ -15,7 +15,7 @@ save v(VIN) v(CLK) v(D0) v(D1) v(D2) v(D3) v(READY)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=16
 wrdata ramp.dat v(VIN) v(CLK) v(D0) v(D1) v(D2) v(D3) v(READY)
 .endc
 .end

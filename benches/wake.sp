@@ -16,11 +16,11 @@ vvin vin_src 0 pwl(0 1.00625 385n 1.00625 390n 1.19375)
 
 .tran 0.1n 700n 0 0.1n
 .control
-save v(VIN) v(CLK) v(PD) v(D0) v(D1) v(D2) v(D3) v(READY) v(xdut.clkd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
+save v(VIN) v(CLK) v(PD) v(D0) v(D1) v(D2) v(D3) v(READY) v(xdut.clkd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(BYP)
 run
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
-wrdata wake.dat v(VIN) v(CLK) v(PD) v(D0) v(D1) v(D2) v(D3) v(READY) v(xdut.clkd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15)
+option numdgt=16
+wrdata wake.dat v(VIN) v(CLK) v(PD) v(D0) v(D1) v(D2) v(D3) v(READY) v(xdut.clkd) v(xdut.t1) v(xdut.t2) v(xdut.t3) v(xdut.t4) v(xdut.t5) v(xdut.t6) v(xdut.t7) v(xdut.t8) v(xdut.t9) v(xdut.t10) v(xdut.t11) v(xdut.t12) v(xdut.t13) v(xdut.t14) v(xdut.t15) v(BYP)
 .endc
 .end

@@ -123,5 +123,9 @@ Second round
      - After BYP falls at ss, the fifteen tails and headers switch together and disturb VBN, and no
        bench checks READY after a BYP change away from typical.
      - READY high with codes invalid
-     - The ``wake`` bench toggles BYP both ways at every corner and counts wrong READY-high words.
-     - ``wake`` bench, row wake_valid
+     - The case held in another form. Leaving bypass dipped VBN, which pulled BIASOK low and reset
+       the back end, so READY stayed low for a whole wake-up. The BIASOK pull-down is now long and
+       ignores the dip. The ``wake`` bench toggles BYP both ways at every corner and counts wrong
+       READY-high words; MODE = 8 is set from ss, where entering bypass takes 7 words to recover.
+     - ``wake`` bench at every corner, held by the rows ``wake_valid`` and the project's
+       ``mode_margin`` (at least 2 READY-low words after the last wrong one)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Copies a sign-off run's table of rows into README.md between its results markers.
+"""Copies a sign-off run's table of rows into README.md and doc/datasheet.md between their results markers.
 
 Usage: python3 scripts/results.py RUN_FOLDER COMMIT DATE, where RUN_FOLDER is the run's out folder
 (build/signoff/tutrix of a `make test` run) and COMMIT names the commit that was run.
@@ -9,7 +9,8 @@ import json
 import sys
 from pathlib import Path
 
-README = Path(__file__).resolve().parents[1] / "README.md"
+ROOT = Path(__file__).resolve().parents[1]
+TARGETS = [ROOT / "README.md", ROOT / "doc" / "datasheet.md"]
 BEGIN = "<!-- results: written by scripts/results.py -->"
 END = "<!-- end of results -->"
 
@@ -32,12 +33,14 @@ def main():
     if len(sys.argv) != 4:
         sys.exit(__doc__)
     run, commit, date = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
-    text = README.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("README.md has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    README.write_text(head + section(run, commit, date) + tail)
+    text = section(run, commit, date)
+    for target in TARGETS:
+        old = target.read_text()
+        if BEGIN not in old or END not in old:
+            sys.exit(f"{target.name} has no results markers")
+        head, rest = old.split(BEGIN, 1)
+        tail = rest.split(END, 1)[1]
+        target.write_text(head + text + tail)
 
 
 if __name__ == "__main__":

@@ -29,8 +29,10 @@ def test_two_wakes(cases, tmp_path, monkeypatch, capsys):
     assert float(printed["ready_1_ns"]) == pytest.approx(21.6, abs=1e-3)
     assert float(printed["ready_2_ns"]) == pytest.approx(31.6, abs=1e-3)
     assert float(printed["ready_ns"]) == pytest.approx(31.6, abs=1e-3)
-    assert printed["ready_words"] == "22"
+    assert printed["ready_words"] == "38"
     assert printed["bad_ready_codes"] == "0"
+    assert printed["byp_margin_words"] == "6"
+    assert printed["byp_recovery_words"] == "0"
 
 
 @pytest.mark.parametrize("waits", [(5, 3), (2, 7), (7, 2)])
@@ -43,8 +45,9 @@ def test_worst_delay_in_either_order(tmp_path, monkeypatch, capsys, waits):
     assert float(printed["ready_2_ns"]) == pytest.approx(delays[1], abs=1e-3)
     assert float(printed["ready_ns"]) == pytest.approx(max(delays), abs=1e-3)
 
-    # 6 words after start-up, then each stretch loses the words it waits for
-    assert printed["ready_words"] == str(30 - sum(waits))
+    # 6 words after start-up, then each stretch loses the words it waits for, and each of the
+    # two BYP changes 6 words
+    assert printed["ready_words"] == str(46 - sum(waits))
 
 
 # wrong words
@@ -64,7 +67,56 @@ def test_wrong_ready_words(tmp_path, monkeypatch, capsys, wrong_codes, flipped_b
     status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
     assert status == 0, error
     assert printed["bad_ready_codes"] == str(bad)
-    assert printed["ready_words"] == "22"
+    assert printed["ready_words"] == "38"
+
+
+# words after a BYP change
+
+# BYP changes at cycles 46 and 58; the first word after each is 47 or 59, and READY is low for
+# words 48 to 53 and 60 to 65.
+@pytest.mark.parametrize("flipped_bits, recoveries, margins", [
+    ({}, (0, 0), (6, 6)),
+    ({50: 4}, (4, 0), (3, 6)),
+    ({50: 4, 64: 12}, (4, 6), (3, 1)),
+    ({52: 4, 62: 12}, (6, 4), (1, 3)),
+    ({47: 2, 49: 9}, (3, 0), (4, 6)),
+])
+def test_mode_margin(tmp_path, monkeypatch, capsys, flipped_bits, recoveries, margins):
+    bench_cases.write_wake(tmp_path / "wake.dat", flipped_bits=flipped_bits)
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status == 0, error
+    assert printed["byp_1_recovery_words"] == str(recoveries[0])
+    assert printed["byp_2_recovery_words"] == str(recoveries[1])
+    assert printed["byp_1_margin_words"] == str(margins[0])
+    assert printed["byp_2_margin_words"] == str(margins[1])
+    assert printed["byp_recovery_words"] == str(max(recoveries))
+    assert printed["byp_margin_words"] == str(min(margins))
+    # word 47 has READY high, so a wrong bit there is also a bad word
+    assert printed["bad_ready_codes"] == str(int(47 in flipped_bits))
+
+
+def test_byp_never_changes(tmp_path, monkeypatch, capsys):
+    bench_cases.write_wake(tmp_path / "wake.dat", byp=())
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert "BYP never changes" in error
+    assert printed == {}
+
+
+def test_ready_stays_high_after_byp_change(tmp_path, monkeypatch, capsys):
+    bench_cases.write_wake(tmp_path / "wake.dat", mode=0)
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert "READY never falls after BYP changes at 234.5 ns" in error
+    assert printed == {}
+
+
+def test_ready_still_low_at_record_end(tmp_path, monkeypatch, capsys):
+    bench_cases.write_wake(tmp_path / "wake.dat", cycles=64)
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status != 0
+    assert "READY never rises again after BYP changes at 294.5 ns" in error
+    assert printed == {}
 
 
 # records that cannot be measured
@@ -102,8 +154,8 @@ def drop_clkd(lines):
 
 
 @pytest.mark.parametrize("garble, message", [
-    (cut_inside_line, "values, expected 25"),
-    (drop_clkd, "24 columns, expected 25"),
+    (cut_inside_line, "values, expected 26"),
+    (drop_clkd, "25 columns, expected 26"),
 ])
 def test_garbled_record(cases, tmp_path, monkeypatch, capsys, garble, message):
     lines = (cases / "wake_two.dat").read_text().splitlines()

@@ -13,6 +13,7 @@ BIAS = dict(
     res_w=1.0, res_l=29.0,
     sense_w=1.0, pull_w=0.42, pull_l=10.0,
     inject_w=0.42, inject_l=0.5, boost_w=16.0, boost_l=1.0,
+    okdown_l=8.0,
 )
 REFSWITCH = dict(switch_w=150.0, switch_nf=30)
 CLOCK = dict(delay_w=0.42, delay_l=0.7)
@@ -82,7 +83,8 @@ def bias():
     # BIASOK = NOR(SENSE, PD)
     mos(8, 0, "M17", "pfet_01v8", 0.84, 0.15, 1, "NORMID", "PD", "VDD", "VDD")
     mos(8, 1, "M18", "pfet_01v8", 0.84, 0.15, 1, "BIASOK", "SENSE", "NORMID", "VDD")
-    mos(9, 1, "M19", "nfet_01v8", 0.42, 0.15, 1, "BIASOK", "SENSE", "VSS", "VSS")
+    mos(9, 1, "M19", "nfet_01v8", 0.42, p["okdown_l"], 1, "BIASOK", "SENSE", "VSS", "VSS",
+        "long: the VBN dip as the tails restart after bypass can't clear BIASOK; M20 clears it on PD")
     mos(10, 1, "M20", "nfet_01v8", 0.42, 0.15, 1, "BIASOK", "PD", "VSS", "VSS")
 
     s.ports([("inout", "VDD"), ("inout", "VSS"), ("in", "PD"), ("out", "VBN"), ("out", "BIASOK")])

@@ -1,4 +1,5 @@
-"""Post script of the wake-up bench: READY delay and READY-high words that are wrong."""
+"""Post script of the wake-up bench: READY delay, READY-high words that are wrong, and the
+READY-low words left after the last wrong word that follows a BYP change."""
 
 import sys
 
@@ -10,7 +11,7 @@ from tutrix.records import read_columns
 
 SLICES = CODES - 1
 COLUMNS = ("time", "vin", "clk", "pd", "d0", "d1", "d2", "d3", "ready", "clkd") + tuple(
-    f"t{k}" for k in range(1, SLICES + 1))
+    f"t{k}" for k in range(1, SLICES + 1)) + ("byp",)
 
 
 def read_wake(path):
@@ -37,8 +38,12 @@ def ready_delays(columns, vdd):
     return np.array(delays)
 
 
-def bad_words(columns, vdd):
-    """READY-high words whose code, or raw thermometer, differs from the input's."""
+def words(columns, vdd):
+    """(decision instant, READY, wrong) for every word on D.
+
+    A word is wrong when its code, or the raw thermometer word that the register took for it,
+    differs from the input's code at its decision.
+    """
     time = columns["time"]
     captures, deciding = word_edges(time, columns["clk"], vdd)
     strobes = measure.clock_edges(time, columns["clkd"], vdd, rising=True)
@@ -57,18 +62,59 @@ def bad_words(columns, vdd):
     settled = np.arange(1, SLICES + 1)[None, :] <= expected[:, None]
 
     wrong = (codes != expected) | np.any(thermometer != settled, axis=1)
+    return deciding, ready, wrong
+
+
+def bad_words(ready, wrong):
+    """READY-high words that are wrong, and all READY-high words."""
     return int(np.count_nonzero(wrong & ready)), int(np.count_nonzero(ready))
+
+
+def mode_changes(columns, deciding, ready, wrong, vdd):
+    """For each BYP change, (words up to the last wrong one, READY-low words after it).
+
+    Words are counted from the first one decided after the BYP edge until READY, having fallen
+    for the MODE count, is high again. The second figure is the margin that the count leaves.
+    """
+    time = columns["time"]
+    edges = np.sort(np.concatenate([measure.crossings(time, columns["byp"], vdd / 2, rising=True),
+                                    measure.crossings(time, columns["byp"], vdd / 2, rising=False)]))
+    if edges.size == 0:
+        raise measure.MeasurementError("BYP never changes")
+    results = []
+    for edge in edges:
+        after = np.nonzero(deciding > edge)[0]
+        low = after[~ready[after]]
+        if low.size == 0:
+            raise measure.MeasurementError(f"READY never falls after BYP changes at {edge * 1e9:.1f} ns")
+        back = after[(after > low[0]) & ready[after]]
+        if back.size == 0:
+            raise measure.MeasurementError(
+                f"READY never rises again after BYP changes at {edge * 1e9:.1f} ns")
+        stretch = after[after < back[0]]
+        failing = np.nonzero(wrong[stretch])[0]
+        recovery = int(failing[-1]) + 1 if failing.size else 0
+        margin = int(np.count_nonzero(~ready[stretch[recovery:]]))
+        results.append((recovery, margin))
+    return results
 
 
 def figures(directory, vdd):
     columns = read_wake(directory / "wake.dat")
     delays = ready_delays(columns, vdd)
-    bad, ready_words = bad_words(columns, vdd)
+    deciding, ready, wrong = words(columns, vdd)
+    bad, ready_words = bad_words(ready, wrong)
+    changes = mode_changes(columns, deciding, ready, wrong, vdd)
     for index, delay in enumerate(delays, start=1):
         yield f"ready_{index}_ns", delay * 1e9
     yield "ready_ns", float(delays.max() * 1e9)
     yield "ready_words", ready_words
     yield "bad_ready_codes", bad
+    for index, (recovery, margin) in enumerate(changes, start=1):
+        yield f"byp_{index}_recovery_words", recovery
+        yield f"byp_{index}_margin_words", margin
+    yield "byp_recovery_words", max(recovery for recovery, _ in changes)
+    yield "byp_margin_words", min(margin for _, margin in changes)
 
 
 def main():

@@ -86,16 +86,22 @@ def wake_code(cycle):
     return (5 + 7 * cycle) % 16
 
 
-def write_wake(path, cycles=44, startup_ready=4, pulses=((12, 14), (26, 28)), waits=(3, 5),
-               wrong_codes=None, flipped_bits=None):
+def write_wake(path, cycles=72, startup_ready=4, pulses=((12, 14), (26, 28)), waits=(3, 5),
+               wrong_codes=None, flipped_bits=None, byp=(46, 58), mode=6):
     """Two PD pulses given as (cycle PD rises in, cycle PD falls in), both 2 ns after that CLK rise.
 
     After each PD fall the first READY word is decided waits[j] cycles later (None: never), so
     READY rises 5 waits[j] + 6.6 ns after PD falls. wrong_codes puts another code on D for a word,
     flipped_bits inverts one raw thermometer bit of a word while D stays right.
+
+    BYP changes 2 ns after the CLK rise of each cycle in byp. As behind a two-stage synchroniser,
+    the words decided in the mode cycles from two cycles later have READY low, so the first word
+    decided after a change at cycle c is word c + 1 and READY is high again from word c + 2 + mode.
     """
     wrong_codes = wrong_codes or {}
     flipped_bits = flipped_bits or {}
+    byp_changes = [(rise(cycle) + PD_OFFSET, index % 2 == 0) for index, cycle in enumerate(byp)]
+    mode_words = {cycle + 2 + step for cycle in byp for step in range(mode)}
 
     pd_changes = []
     for start, end in pulses:
@@ -117,6 +123,8 @@ def write_wake(path, cycles=44, startup_ready=4, pulses=((12, 14), (26, 28)), wa
         if not powered(rise(cycle)):
             return False
         stretch = sum(1 for _, end in pulses if rise(end) + PD_OFFSET < rise(cycle))
+        if cycle in mode_words:
+            return False
         return firsts[stretch] is not None and cycle >= firsts[stretch]
 
     clock, clkd, vin = [], [], []
@@ -155,12 +163,13 @@ def write_wake(path, cycles=44, startup_ready=4, pulses=((12, 14), (26, 28)), wa
             changes.append((reset, 0))
 
     names = ["time", "v(VIN)", "v(CLK)", "v(PD)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(READY)",
-             "v(xdut.clkd)"] + [f"v(xdut.t{k})" for k in range(1, SLICES + 1)]
+             "v(xdut.clkd)"] + [f"v(xdut.t{k})" for k in range(1, SLICES + 1)] + ["v(BYP)"]
     waveforms = {
         "v(VIN)": steps(mid_code(wake_code(0)), vin[1:]),
         "v(CLK)": logic(clock),
         "v(PD)": logic(pd_changes),
         "v(xdut.clkd)": logic(clkd),
+        "v(BYP)": logic(byp_changes),
     }
     for name, changes in outputs.items():
         waveforms[f"v({name})"] = logic(changes)

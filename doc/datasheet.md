@@ -53,6 +53,21 @@ VIN and the tap straight to the latch inputs. This saves the preamplifier curren
 slice) when the precision of the latch alone is enough. Each load has its own header, so in bypass
 the two outputs float apart and the loads never bridge VIN to the tap.
 
+A change of BYP in either direction does not restart the wake-up: the back end holds READY low for the
+MODE count of 8 words and keeps converting. The slowest recovery is 7 words, on entering bypass at ss
+(`signoff sim signoff/tutrix.toml wake --corner ss`, 2026-12-25), so the count leaves at least 2
+READY-low words after the last wrong one at every corner (row mode_margin).
+
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+<!-- results: written by scripts/results.py -->
+<!-- end of results -->
+
+## Curves
+
+The two plots are drawn by scripts/plots.py from the ramp and wake benches at tt of the same run as
+the table above.
+
+![Transfer curve at tt](ramp_tt.png)
+
+![Wake-up at tt](wake_tt.png)
