@@ -25,6 +25,40 @@ doc/design_review.rst and doc/failures/.
 ## Results
 
 <!-- results: written by scripts/results.py -->
+Every figure below comes from one run of `make test` on commit 40768c4 (2026-12-25), whose verdict was SIGNOFF OPEN. "Schematic" marks a figure simulated from the schematic netlists, with no layout extracted yet. Rows that are not met stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole ADC on transistors, ramp at typical: codes never seen | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Whole ADC on transistors, ramp: code steps against the ramp's direction | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
+| Extracted slice: delay to resolve 2 mV beyond its own offset, from the clock edge | at most 2.2 | 0.5208 | ns | ss | 0.2654 | 0.5208 | met on the schematic |
+| Extracted slice: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.1218 | mV | ff, sigma of 30 samples | 1.9582 | 2.1218 | met on the schematic |
+| Whole ADC on transistors, ramp at every corner: codes never seen | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Whole ADC on transistors, ramp at every corner: worst transition from ideal | at most 0.5 | 0.0694 | LSB | ss | 0.0645 | 0.0694 | met on the schematic |
+| Model: share of 1000 offset draws from the extracted spread with every DNL within 0.5 LSB | at least 90 |  | % |  |  |  | not measured |
+| Transistors: READY rise after PD falls | at most 150 | 117.05 | ns | ss | 91.088 | 117.05 | met on the schematic |
+| Transistors: output words with READY high that differ from the input's code | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
+| Transistors: active power at 200 MS/s, ladder included | at most 5.5 | 3.2447 | mW | tt | 3.2447 | 3.2447 | met on the schematic |
+| Transistors: supply current in power-down with the clock running | at most 20 | 16.912 | uA | ff | 16.912 | 16.912 | met on the schematic |
+| Transistors: reference current settled after PD falls or the supply ramps | at most 100 | 79.483 | ns | ss | 56.035 | 79.483 | met on the schematic |
+| Model against transistors: worst difference of the 15 transition levels at typical | at most 0.25 |  | LSB |  |  |  | not measured |
+| Back end: failures of the self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
+| Back end: outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Back end through the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
+| Back end through the stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Back end through the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model: SNDR for a -0.5 dBFS sine near Nyquist | at least 24 |  | dB |  |  |  | not measured (stretch) |
+| Transistors, BYP high: codes never seen on the typical ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic (stretch) |
+| Schematic: CLKD rising after CLKL falls, the thermometer register's sampling point | at least 0.5, at most 1.5 | 0.6185 | ns | ff | 0.6185 | 1.2012 | met on the schematic |
+| Schematic: BIASOK rising after PD falls | at most 50 | 37.892 | ns | ss | 15.14 | 37.892 | met on the schematic |
+| Schematic: reference current within 2% of final, from BIASOK rising | at most 55 | 42.539 | ns | tt | 40.895 | 42.539 | met on the schematic |
+| Schematic: BIASOK still high after a 3 ns PD pulse | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
+| Transistors: D and READY stable before the falling CLK edge that captures them | at least 1 | 3.5636 | ns | ss | 3.5636 | 4.2255 | met on the schematic |
+| Transistors: D and READY held after the falling CLK edge that captures them | at least 0.5 | 0.7662 | ns | ff | 0.7662 | 1.4128 | met on the schematic |
+| Transistors, BYP high: worst ladder tap error at DC | at most 3.75 | 3.0407 | mV | tt | 3.0407 | 3.0407 | met on the schematic |
+| Transistors, -0.5 dBFS sine at 93.75 MHz: worst excursion of the middle tap from its ideal level | at most 18.75 | 10.63 | mV | tt | 10.63 | 10.63 | met on the schematic |
+| Transistors: SNDR of 32 words of a -0.5 dBFS sine at 93.75 MHz | at least 24 | 24.197 | dB | tt | 24.197 | 24.197 | met on the schematic (stretch) |
+| Transistors: READY-low words left after the last wrong word that follows a BYP change, both ways | at least 2 | 2 | words | ss | 2 | 6 | met on the schematic |
 <!-- end of results -->
 
 ## Sign-off
@@ -53,7 +87,8 @@ the back end as its RTL in Icarus through ngspice's d_cosim, and the power, pd a
 the gate netlist, so that power and leakage count the logic. With d_cosim the ramp at tt took 10 min
 47 s of CPU (`signoff sim signoff/tutrix.toml ramp --corner tt` on the first commit's tree).
 
-CI_TIME_LINE
+The clean-clone `.ci/run` of commit 40768c4 (2026-12-25, empty HOME, 8 cores) took 1129 s for `make test`
+(18 min 49 s), of which the specification rows took 1054 s and the planted fault 69 s.
 
 ## Layout
 
