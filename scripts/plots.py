@@ -22,7 +22,7 @@ DOC = Path(__file__).resolve().parents[1] / "doc"
 def transfer(run, corner="tt", vdd=1.8):
     columns = ramp.read_ramp(run / "ramp" / corner / "ramp.dat")
     inputs, codes, ready = ramp.ramp_words(columns, vdd)
-    ideal = np.clip(np.floor((inputs - ramp.VREFN) / ramp.LSB), 0, 15)
+    ideal = ramp.ideal_code(inputs)
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     axis.step(inputs[ready], ideal[ready], where="post", color="0.7", label="ideal")
     axis.step(inputs[ready], codes[ready], where="post", color="C0", label="transistors, tt")

@@ -25,3 +25,11 @@ def run_main(module, directory, monkeypatch, capsys, vdd="1.8"):
     output = capsys.readouterr()
     printed = dict(line.split(" = ") for line in output.out.splitlines() if " = " in line)
     return status, printed, output.err
+
+
+def assert_fails(result, message):
+    """A post script's run that must fail with this message and print no figure."""
+    status, printed, error = result
+    assert status != 0
+    assert message in error
+    assert printed == {}

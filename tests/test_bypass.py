@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import run_main
+from conftest import assert_fails, run_main
 from tutrix import bypass
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -49,10 +49,7 @@ def test_worst_tap_is_picked(tmp_path, ramp, monkeypatch, capsys, errors_mv, wor
 
 def test_record_ends_before_window(tmp_path, ramp, monkeypatch, capsys):
     bench_cases.write_taps(tmp_path / "taps.dat", (0.0,) * 5, end=170e-9)
-    status, printed, error = run_bypass(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "does not cover 180 to 215 ns" in error
-    assert printed == {}
+    assert_fails(run_bypass(tmp_path, monkeypatch, capsys), "does not cover 180 to 215 ns")
 
 
 def test_record_ends_inside_window(tmp_path, ramp, monkeypatch, capsys):
@@ -63,10 +60,7 @@ def test_record_ends_inside_window(tmp_path, ramp, monkeypatch, capsys):
 
 
 def test_missing_taps(tmp_path, ramp, monkeypatch, capsys):
-    status, printed, error = run_bypass(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "taps.dat: no such record" in error
-    assert printed == {}
+    assert_fails(run_bypass(tmp_path, monkeypatch, capsys), "taps.dat: no such record")
 
 
 def test_missing_ramp(cases, tmp_path, monkeypatch, capsys):
@@ -92,7 +86,4 @@ def nan_in_line(lines):
 def test_garbled_taps(cases, tmp_path, ramp, monkeypatch, capsys, garble, message):
     lines = (cases / "taps_offset.dat").read_text().splitlines()
     (tmp_path / "taps.dat").write_text("\n".join(garble(lines)) + "\n")
-    status, printed, error = run_bypass(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert message in error
-    assert printed == {}
+    assert_fails(run_bypass(tmp_path, monkeypatch, capsys), message)

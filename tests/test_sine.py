@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import run_main
+from conftest import assert_fails, run_main
 from tutrix import sine
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -70,10 +70,7 @@ def test_tap8_peak(tmp_path, monkeypatch, capsys, inside, peak):
 @pytest.mark.parametrize("options", [{"ready_low": (50,)}, {"first_ready": 40}])
 def test_ready_low_in_window(tmp_path, monkeypatch, capsys, options):
     bench_cases.write_sine(tmp_path / "sine.dat", **options)
-    status, printed, error = run_sine(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "READY is low inside the sine window" in error
-    assert printed == {}
+    assert_fails(run_sine(tmp_path, monkeypatch, capsys), "READY is low inside the sine window")
 
 
 @pytest.mark.parametrize("options, message", [
@@ -83,17 +80,11 @@ def test_ready_low_in_window(tmp_path, monkeypatch, capsys, options):
 ])
 def test_wrong_edge_count(tmp_path, monkeypatch, capsys, options, message):
     bench_cases.write_sine(tmp_path / "sine.dat", **options)
-    status, printed, error = run_sine(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert message in error
-    assert printed == {}
+    assert_fails(run_sine(tmp_path, monkeypatch, capsys), message)
 
 
 def test_missing_record(tmp_path, monkeypatch, capsys):
-    status, printed, error = run_sine(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "no such record" in error
-    assert printed == {}
+    assert_fails(run_sine(tmp_path, monkeypatch, capsys), "no such record")
 
 
 def cut_inside_line(lines):
@@ -117,7 +108,4 @@ def no_header(lines):
 def test_garbled_record(cases, tmp_path, monkeypatch, capsys, garble, message):
     lines = (cases / "sine_ideal.dat").read_text().splitlines()
     (tmp_path / "sine.dat").write_text("\n".join(garble(lines)) + "\n")
-    status, printed, error = run_sine(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert message in error
-    assert printed == {}
+    assert_fails(run_sine(tmp_path, monkeypatch, capsys), message)

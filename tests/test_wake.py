@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import run_main
+from conftest import assert_fails, run_main
 from tutrix import wake
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
@@ -95,53 +95,25 @@ def test_mode_margin(tmp_path, monkeypatch, capsys, flipped_bits, recoveries, ma
     assert printed["bad_ready_codes"] == str(int(47 in flipped_bits))
 
 
-def test_byp_never_changes(tmp_path, monkeypatch, capsys):
-    bench_cases.write_wake(tmp_path / "wake.dat", byp=())
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "BYP never changes" in error
-    assert printed == {}
-
-
-def test_ready_stays_high_after_byp_change(tmp_path, monkeypatch, capsys):
-    bench_cases.write_wake(tmp_path / "wake.dat", mode=0)
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "READY never falls after BYP changes at 234.5 ns" in error
-    assert printed == {}
-
-
-def test_ready_still_low_at_record_end(tmp_path, monkeypatch, capsys):
-    bench_cases.write_wake(tmp_path / "wake.dat", cycles=64)
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "READY never rises again after BYP changes at 294.5 ns" in error
-    assert printed == {}
-
-
 # records that cannot be measured
 
-def test_ready_never_rises_after_second_wake(tmp_path, monkeypatch, capsys):
-    bench_cases.write_wake(tmp_path / "wake.dat", waits=(3, None))
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "READY never rises after PD falls at 144.5 ns" in error
-    assert printed == {}
-
-
-def test_no_wake_in_record(tmp_path, monkeypatch, capsys):
-    bench_cases.write_wake(tmp_path / "wake.dat", pulses=(), waits=())
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "PD never falls" in error
-    assert printed == {}
+@pytest.mark.parametrize("options, message", [
+    pytest.param({"byp": ()}, "BYP never changes", id="byp_never_changes"),
+    pytest.param({"mode": 0}, "READY never falls after BYP changes at 234.5 ns",
+                 id="ready_stays_high_after_byp_change"),
+    pytest.param({"cycles": 64}, "READY never rises again after BYP changes at 294.5 ns",
+                 id="ready_still_low_at_record_end"),
+    pytest.param({"waits": (3, None)}, "READY never rises after PD falls at 144.5 ns",
+                 id="ready_never_rises_after_second_wake"),
+    pytest.param({"pulses": (), "waits": ()}, "PD never falls", id="no_wake_in_record"),
+])
+def test_unmeasurable_record(tmp_path, monkeypatch, capsys, options, message):
+    bench_cases.write_wake(tmp_path / "wake.dat", **options)
+    assert_fails(run_wake(tmp_path, monkeypatch, capsys), message)
 
 
 def test_missing_record(tmp_path, monkeypatch, capsys):
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert "no such record" in error
-    assert printed == {}
+    assert_fails(run_wake(tmp_path, monkeypatch, capsys), "no such record")
 
 
 def cut_inside_line(lines):
@@ -160,15 +132,9 @@ def drop_clkd(lines):
 def test_garbled_record(cases, tmp_path, monkeypatch, capsys, garble, message):
     lines = (cases / "wake_two.dat").read_text().splitlines()
     (tmp_path / "wake.dat").write_text("\n".join(garble(lines)) + "\n")
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
-    assert status != 0
-    assert message in error
-    assert printed == {}
+    assert_fails(run_wake(tmp_path, monkeypatch, capsys), message)
 
 
 def test_supply_not_a_number(cases, tmp_path, monkeypatch, capsys):
     shutil.copy(cases / "wake_two.dat", tmp_path / "wake.dat")
-    status, printed, error = run_wake(tmp_path, monkeypatch, capsys, vdd="1.8V")
-    assert status != 0
-    assert "SIGNOFF_VDD" in error
-    assert printed == {}
+    assert_fails(run_wake(tmp_path, monkeypatch, capsys, vdd="1.8V"), "SIGNOFF_VDD")

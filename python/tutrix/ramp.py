@@ -18,6 +18,11 @@ LATENCY_EDGES = 3
 COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready")
 
 
+def ideal_code(vin):
+    """The code of an ideal converter on the same ladder for an input VIN."""
+    return np.clip(np.floor((vin - VREFN) / LSB), 0, CODES - 1).astype(int)
+
+
 def read_ramp(path):
     return read_columns(path, COLUMNS)
 

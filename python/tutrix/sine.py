@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from tutrix import measure, post
+from tutrix.ramp import LSB, VREFN
 from tutrix.records import read_columns
 
 COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready", "tap8")
@@ -12,7 +13,7 @@ COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready", "tap8")
 # 32 words, a whole number of sine cycles, taken on the falling CLK edges in this window
 WINDOW = (192e-9, 351e-9)
 WORDS = 32
-TAP8 = 0.8 + 8 * 0.0375
+TAP8 = VREFN + 8 * LSB
 
 
 def read_sine(path):

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from tutrix import measure, post
-from tutrix.ramp import CODES, LSB, VREFN, word_edges
+from tutrix.ramp import CODES, ideal_code, word_edges
 from tutrix.records import read_columns
 
 SLICES = CODES - 1
@@ -16,10 +16,6 @@ COLUMNS = ("time", "vin", "clk", "pd", "d0", "d1", "d2", "d3", "ready", "clkd") 
 
 def read_wake(path):
     return read_columns(path, COLUMNS)
-
-
-def input_code(vin):
-    return np.clip(np.floor((vin - VREFN) / LSB), 0, CODES - 1).astype(int)
 
 
 def ready_delays(columns, vdd):
@@ -56,7 +52,7 @@ def words(columns, vdd):
 
     ready = measure.logic_levels(time, columns["ready"], captures, vdd)
     codes = measure.sample_words(time, [columns[f"d{bit}"] for bit in range(4)], captures, vdd)
-    expected = input_code(measure.sample(time, columns["vin"], deciding))
+    expected = ideal_code(measure.sample(time, columns["vin"], deciding))
     thermometer = np.array([measure.logic_levels(time, columns[f"t{k}"], registers, vdd)
                             for k in range(1, SLICES + 1)]).T
     settled = np.arange(1, SLICES + 1)[None, :] <= expected[:, None]

@@ -14,8 +14,8 @@ record ended at 700 ns.
 ## Fix
 
 M19 in tutrix_bias is now 0.42/8 um instead of 0.42/0.15 um. The long device cannot discharge BIASOK
-during a dip of a few nanoseconds, while a reference that really stops still pulls BIASOK down within
-the monitor's own time, and PD still clears BIASOK at once through M20. A short deck of the bias cell,
+during a dip of a few nanoseconds, and PD still clears BIASOK at once through M20 (the startup
+bench's PD-pulse case below). A short deck of the bias cell,
 fifteen preamplifiers and their latches with BYP falling at 200 ns (run while finding the cause and
 not kept) gave a lowest BIASOK of 6.5 mV at tt before the change and 1.794, 1.615 and 1.970 V at tt,
 ss and ff after it.
@@ -28,6 +28,10 @@ The start-up figures stay inside their rows (settle_ns, biasok_ns, settle_after_
 | tt | 65.6 | 23.1 | 42.5 | 0 |
 | ss | 79.5 | 37.9 | 41.6 | 0 |
 | ff | 56.0 | 15.1 | 40.9 | 0 |
+
+The dip itself is still there: it is what the MODE count covers after BYP changes. A capacitor on
+VBN or dummy switches on the tail gates would make it smaller, and neither was tried here. How fast
+the long M19 clears BIASOK when the reference stops without PD (a supply drop) was not simulated.
 
 ## Check
 
