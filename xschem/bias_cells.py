@@ -10,7 +10,7 @@ BIAS = dict(
     core_nw=2.0, core_nl=1.0, core_kw=8.0, core_knf=2,
     ncascode_w=8.0, ncascode_l=0.5,
     mirror_w=4.0, mirror_l=1.0, cascode_w=4.0, cascode_l=0.5, cascode_bias_w=0.5,
-    res_w=1.0, res_l=29.0,
+    res_w="1p41", res_l=41.35,
     sense_w=1.0, pull_w=0.42, pull_l=10.0,
     inject_w=0.42, inject_l=0.5, boost_w=16.0, boost_l=1.0,
     okdown_l=8.0,

@@ -45,10 +45,11 @@ class Sheet:
         if note:
             self.note(x + 60, y - 20, note)
 
-    def res(self, x, y, name, W, L, P, M, B, note=None):
-        """One res_high_po of width W and body length L."""
-        self.lines.append(f"C {{{KIT}res_high_po.sym}} {x} {y} 0 0 "
-                          f"{{name={name} W={number(W)} L={number(L)} model=res_high_po spiceprefix=X mult=1}}")
+    def res(self, x, y, name, width, L, P, M, B, note=None):
+        """One res_high_po at one of the kit's drawn widths ("1p41", "2p85", ...), body length L."""
+        model = f"res_high_po_{width}"
+        self.lines.append(f"C {{{KIT}{model}.sym}} {x} {y} 0 0 "
+                          f"{{name={name} L={number(L)} model={model} spiceprefix=X mult=1}}")
         for pin, net in (("P", P), ("M", M), ("B", B)):
             dx, dy = TWO_PINS[pin]
             self.label(x + dx, y + dy, net, dx >= 0)

@@ -6,9 +6,9 @@ from sheet import Sheet
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 P = dict(
-    seg_w=2.0, seg_l=1.85,
+    seg_w="2p85", seg_l=3.14,
     pair_w=20.0, pair_l=0.8, pair_nf=4,
-    load_w=1.0, load_l=31.0,
+    load_w="1p41", load_l=44.15,
     head_w=4.0,
     tail_nf=4, sw_w=10.0, sw_nf=2,
     tgn_w=1.0, tgp_w=2.0,
@@ -20,7 +20,7 @@ P = dict(
 def segment():
     s = Sheet("slice_cells.py")
     s.res(0, 0, "R1", P["seg_w"], P["seg_l"], "HI", "LO", "VSS",
-          "500 ohm: about 160 ohm of contact head and 340 ohm of body at 2 um")
+          "500 ohm: about 115 ohm of contact heads and 385 ohm of body at 2.85 um")
     s.ports([("inout", "LO"), ("inout", "HI"), ("inout", "VSS")])
     s.write(os.path.join(HERE, "tutrix_segment.sch"))
 
@@ -35,7 +35,7 @@ def preamp():
           "ten times the bias diode, 100 uA")
     s.mos(150, 400, "M4", "nfet_01v8", P["sw_w"], 0.15, int(P["sw_nf"]), "SINK", "BYPB", "VSS", "VSS",
           "tail switch, about 10 mV at 100 uA")
-    s.res(0, -250, "R1", P["load_w"], P["load_l"], "HEADN", "OUTN", "VSS", "load, wide for 1 mV of offset")
+    s.res(0, -250, "R1", P["load_w"], P["load_l"], "HEADN", "OUTN", "VSS", "10.4 kohm, 1.41 um wide for 1 mV of offset")
     s.res(300, -250, "R2", P["load_w"], P["load_l"], "HEADP", "OUTP", "VSS")
     s.mos(0, -450, "M5", "pfet_01v8", P["head_w"], 0.15, 1, "HEADN", "BYP", "VDD", "VDD",
           "own header per load, so the outputs never join in bypass")
