@@ -8,14 +8,14 @@ HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists schematics backend ramp-tt test pytest signoff clean
-all: netlists backend cosim
+.PHONY: all netlists schematics backend ramp-tt test pytest signoff clean bench-times datasheet-slice crossings
+all: netlists backend cosim layout
 
 netlists: $(NETLISTS)
 
 # leaf schematics, typed out by the scripts beside them
 schematics:
-	cd xschem && $(PYTHON) slice_cells.py && $(PYTHON) bias_cells.py
+	cd xschem && $(PYTHON) slice_cells.py && $(PYTHON) bias_cells.py && $(PYTHON) detector_cells.py
 
 # xschem exits non-zero on some good runs, so the netlist itself is checked
 build/xschem/%.spice: xschem/%.sch
@@ -43,7 +43,7 @@ clean:
 	rm -rf build
 
 # back end
-BACKEND_PORTS := VDD VSS CLK PD BIASOK BYP T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 D0 D1 D2 D3 READY BYPQ
+BACKEND_PORTS := VDD VSS CLK PD BIASOK BYP T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VOK D0 D1 D2 D3 READY BYPQ
 
 backend: build/backend/tutrix_backend.v build/backend/tutrix_backend.spice
 
@@ -65,3 +65,71 @@ build/backend/tutrix_backend.vvp: rtl/tutrix_backend.sv
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# Runs outside CI. Each prints what signoff sim printed, failures too, and leaves its runs under build/.
+
+# CPU time of every bench at each of its corners, for the README's table
+bench-times: all
+	$(PYTHON) scripts/bench_times.py signoff/tutrix.toml --out build/bench_times
+
+# datasheet figures that no row holds: the latch's input devices at the decision, and bypass offsets
+DATASHEET := characterize/datasheet.toml
+datasheet-slice: all
+	@mkdir -p build/datasheet
+	-for corner in tt ss ff; do \
+	  signoff sim $(DATASHEET) latch_region --schematic --corner $$corner --out build/datasheet/latch_$$corner; \
+	done 2>&1 | tee build/datasheet/latch.txt
+	-for corner in tt ss ff; do \
+	  signoff sim $(DATASHEET) offset_bypass --corner $$corner --out build/datasheet/offset_bypass_$$corner; \
+	done 2>&1 | tee build/datasheet/offset_bypass.txt
+
+# each block's shortest bench at the crossings of the supply and temperature ranges (--at on a
+# named corner), and with the passives crossed (corners of characterize/crossings.toml); the
+# benches run side by side, each into build/crossings/BENCH.txt
+CROSSING_BENCHES := startup clock resolve trip wake
+CROSSINGS := ss/temp=125/vdd=1.62 ff/temp=125/vdd=1.62 ff/temp=-40/vdd=1.98 ss/temp=-40/vdd=1.98
+crossings: all
+	@mkdir -p build/crossings
+	-for bench in $(CROSSING_BENCHES); do \
+	  ( for crossing in $(CROSSINGS); do \
+	      corner=$${crossing%%/*}; ats=$$(echo $${crossing#*/} | tr '/' ' ' | sed 's/[^ ]*/--at &/g'); \
+	      signoff sim signoff/tutrix.toml $$bench --corner $$corner $$ats -j 2 \
+	        --out build/crossings/$$bench-$$(echo $$crossing | tr '/=' '--'); \
+	    done; \
+	    signoff sim characterize/crossings.toml $$bench --corner ss_rlow,ff_rhigh -j 2 \
+	      --out build/crossings/$$bench-passives ) >build/crossings/$$bench.txt 2>&1 & \
+	done; wait
+	cat $(CROSSING_BENCHES:%=build/crossings/%.txt)
+
+# drawn comparator slice
+SLICE_LEAVES := tutrix_preamp tutrix_latch tutrix_postamp tutrix_segment
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+layout: build/layout/tutrix_slice.gds build/layout/tutrix_slice_schematic.spice
+
+# Magic exits 0 after a script error, so the GDS is removed first and looked for after
+build/layout/tutrix_slice.gds: layout/tutrix_slice.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tutrix_slice.tcl >build/layout/magic.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# the slice with its leaves for LVS, the leaves' commented .subckt lines restored
+build/layout/tutrix_slice_schematic.spice: spice/tutrix_slice.spice $(SLICE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+		$(SLICE_LEAVES:%=build/xschem/%.spice) spice/tutrix_slice.spice >$@
+
+layout-png: build/layout/tutrix_slice.gds
+	klayout -zz -rd gds=$< -rd png=doc/slice_layout.png -rd width=900 -r scripts/layout_png.py
+
+# supply detector runs kept out of CI; their results are in doc/crossings.md
+LOW_SUPPLIES := 1.52,1.45,1.40,1.35,1.30
+
+.PHONY: supply-ramp ramp-low-sweep
+supply-ramp: all
+	signoff sim signoff/tutrix.toml supply_ramp --corner tt --out build/supply_ramp
+
+ramp-low-sweep: all
+	signoff sim signoff/tutrix.toml ramp_low --corner ss --at vdd=$(LOW_SUPPLIES) -j 2 --out build/ramp_low_sweep

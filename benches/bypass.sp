@@ -3,11 +3,11 @@
 .include $ROOT/spice/tutrix_backend_cosim.spice
 
 vvdd vdd_src 0 {vdd}
-vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 vbyp byp_src 0 {vdd}
-vvin vin_src 0 pwl(0 0.78 220n 0.78 1500n 1.42)
+vvin vin_src 0 pwl(0 0.78 175n 0.78 495n 1.42)
 
-.tran 0.1n 1530n 0 0.1n
+.tran 0.1n 515n 0 0.5n
 .control
 save v(VIN) v(CLK) v(D0) v(D1) v(D2) v(D3) v(READY) v(xdut.xcore.tap1) v(xdut.xcore.tap4) v(xdut.xcore.tap8) v(xdut.xcore.tap12) v(xdut.xcore.tap15)
 run

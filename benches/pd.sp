@@ -8,7 +8,7 @@ vpd pd_src 0 {vdd}
 vbyp byp_src 0 0
 vvin vin_src 0 1.1
 
-.tran 0.1n 80n 0 0.1n
+.tran 0.1n 80n 0 1n
 .control
 save i(vvdd) i(vvrefp)
 run

@@ -4,12 +4,12 @@
 
 vvdd vdd_src 0 {vdd}
 
-* PD falls at 20 ns; VIN waits below the scale until 200 ns after that
-vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
+* PD falls at 5 ns; VIN waits below the scale until 170 ns after that, then climbs 10 mV a word
+vpd pd_src 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)
 vbyp byp_src 0 0
-vvin vin_src 0 pwl(0 0.78 220n 0.78 1500n 1.42)
+vvin vin_src 0 pwl(0 0.78 175n 0.78 495n 1.42)
 
-.tran 0.1n 1530n 0 0.1n
+.tran 0.1n 515n 0 0.5n
 .control
 save v(VIN) v(CLK) v(D0) v(D1) v(D2) v(D3) v(READY)
 run

@@ -129,3 +129,160 @@ Second round
        READY-high words; MODE = 8 is set from ss, where entering bypass takes 7 words to recover.
      - ``wake`` bench at every corner, held by the rows ``wake_valid`` and the project's
        ``mode_margin`` (at least 2 READY-low words after the last wrong one)
+
+Supply detector and drawn slice
+-------------------------------
+
+The plan gained a supply detector, the crossing corners and the drawn slice after the first
+converter landed, and was read again by hand against the specification and the converter as it
+stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - If the registered supply bit drove the asynchronous reset, PD would clear it and hold the
+       reset for ever. If a low bit only restarted the WAKE count, wake-done would stay set and READY
+       would stay high through a dip to 1.2 V while slices 13 to 15 decide wrongly.
+     - READY never rises, or high with codes invalid
+     - The supply bit stays out of the asynchronous reset and is registered with T. READY for each
+       word is wake-done, mode-done and that word's own supply bit, and a low bit clears the WAKE
+       count and wake-done on the clock.
+     - ``supply`` bench (READY falls with the first dip word and returns a full WAKE count after the
+       supply); the logic bench's supply-dip case comes with the logic bench
+   * - D2
+     - A whole-converter microsecond costs several CPU-minutes, so the wake bench's 50 ns supply ramp
+       is over before the synchroniser and WAKE count end, and READY could not rise below 1.62 V even
+       with no detector. A 10 us ramp does not fit in CI.
+     - wake_valid blind to a low supply
+     - The ``supply`` bench steps the supply with the back end as gates: a hold below every trip
+       point, a step to the corner's supply, and a dip to 1.3 V while converting. The ramp at the
+       lowest trip supply and the 10 us supply ramp show the rest.
+     - ``supply`` bench with its project rows; ``ramp_low`` at ss, -40 C and the lowest trip
+       supply; ``make supply-ramp``, recorded in doc/crossings.md
+   * - D3
+     - BIASOK compares a copy of the reference current with a pull-up that does not depend on
+       res_high_po, so fast transistors with high resistors could leave READY low for ever, and
+       `at` cannot keep a passives crossing as a row.
+     - READY never rises at that crossing
+     - The case held: the current falls to 0.64 of its ff value and BIASOK keeps a margin of 3.3.
+       The passives crossings are corners of a second configuration, signoff/crossings.toml.
+     - signoff/crossings.toml (rows on the startup and clock benches at ss with low and ff with
+       high passives); the startup bench prints ``biasok_margin``
+   * - E1
+     - The latch's four linear-region devices are two a side in parallel (M1 and M4 on SN with INP,
+       M2 and M3 on SP with INN), so the cross-coupling that the specification names is not in the
+       schematic.
+     - the distinguishing technique reads as placement only
+     - The wiring is kept, and the README and datasheet say that the crossing is the layout's (a
+       crossed quad with dummies). A latch deck shows the four devices in their linear region at
+       the decision at every corner.
+     - ``make datasheet-slice`` (latch_region at tt, ss and ff, figures in the datasheet);
+       ``slice_offset_sigma`` and ``offset_sigma_top`` on the drawn slice
+   * - E2
+     - Once the slice is drawn every bench simulates its extraction, so a fault planted in the slice's
+       schematic moves no figure of the model.
+     - the model's fault could not be caught
+     - The circuit fault that must move the model goes into a block that stays schematic (the bias
+       mirror or the CLKD delay).
+     - comes with the model and its fault
+   * - E3
+     - The d_cosim bridges sit at the corner's nominal supply and the RTL neither slows nor loses
+       state at a low supply, so a supply-step bench on d_cosim passes with no detector.
+     - the detector's bench could not fail
+     - The back end stays gates in every bench whose supply moves (``supply``, ``power``, ``pd``),
+       and d_cosim runs only at a fixed supply (``ramp``, ``bypass``, ``wake``, ``mode``,
+       ``ramp_low``). The supply steps have a bench and project rows of their own.
+     - ``supply`` bench
+   * - E4
+     - The detector's margin is thinnest at ff, 1.62 V, 125 C and at ss, 125 C, and extraction moves
+       offsets and delay, yet the crossings were to run before either existed.
+     - crossings closed on blocks never run there
+     - The crossings ran again at the end on the detector and the extracted slice.
+     - ``make crossings``, recorded in doc/crossings.md
+   * - E5
+     - Six whole-converter ramps at 11 to 25 CPU-minutes, offsets at two taps and the model at three
+       corners come to about 180 CPU-minutes, which does not fit two cores in 120 minutes.
+     - CI time
+     - See L9 below.
+     - CPU table and clean-clone CI time in the README
+
+Converter as landed
+-------------------
+
+The converter that landed was read against its own benches, the plan and the kit notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The offset bench searched only the slice at tap 1, at the bottom of the common-mode range.
+     - slice_offset_sigma holds one end of the range
+     - The same deck searches the slice at tap 15, with its own mismatch draw.
+     - project row ``offset_sigma_top`` (sigma at most 4 mV at tt, ss and ff); bypass offsets of
+       both slices in ``make datasheet-slice``
+   * - L2
+     - The wake bench checked two mid-code inputs, which cannot see a tap still 0.3 LSB from its
+       final level.
+     - READY high with codes invalid, unseen
+     - The bench saves the fifteen taps and prints the worst tap's distance from its settled level at
+       the decision of the first READY-high word after each wake.
+     - project row ``wake_tap_error`` (at most 0.1 LSB at every corner)
+   * - L3
+     - Active power in bypass was not measured, although saving most of the current is the point of
+       bypass.
+     - a feature without a figure
+     - The power bench switches to bypass after its sine window and measures 16 more words.
+     - project row ``bypass_power_share`` (at most 50% of the preamplifier-on power)
+   * - L4
+     - The preamplifier loads (res_high_po 1 um wide) and the ladder segments (2 um) cannot be drawn,
+       since the kit's generators make res_high_po only at 0.35, 0.69, 1.41, 2.85 and 5.73 um.
+     - no layout could match
+     - Loads at 1.41 um in two series halves of 21.52 um, segments at 2.85 um and 3.14 um, and the
+       bias resistor at 1.41 um and 41.35 um, each for the same resistance.
+     - slice LVS in signoff/slice.toml; every bench
+   * - L5
+     - The README called the latch's linear-region input devices cross-coupled, which the schematic
+       does not show.
+     - wrong description
+     - As E1.
+     - As E1
+   * - L6
+     - benches/startup.sp included the standard cells by an absolute path.
+     - the bench breaks on another installation
+     - The deck takes them from $PDK_ROOT.
+     - every CI run
+   * - L7
+     - .ci/run installed pytest but not numpy, which every post script imports.
+     - CI breaks on a machine without numpy
+     - .ci/run installs numpy.
+     - the clean-clone CI run
+   * - L8
+     - The supply-ramp case of the startup bench took 344 ns at ff, 1.62 V and 125 C, because the
+       reference's current moved 3.7% for 10% of supply there.
+     - bias_startup missed at a crossing
+     - Wider PMOS mirror and cascodes and a wider cascode bias device (note "Reference current
+       followed the supply ramp at ff, 1.62 V and 125 C").
+     - project row ``bias_startup_ff_low_supply`` (ff, 1.62 V)
+   * - L9
+     - The wake bench had not finished within its 20 minutes at any corner, and a clean clone's CI
+       took about 200 CPU-minutes.
+     - CI fails, and cannot fit two cores
+     - The wake bench is split into ``wake`` (two PD wakes), ``mode`` (the BYP round trip) and
+       ``supply`` (the supply steps). The back end runs as d_cosim where the supply is fixed and no
+       row counts its power. The ramps climb 10 mV a word, every whole-converter deck starts with
+       a 5 ns PD pulse and saves only what it measures, the fixture uses KLU, and the offset search
+       takes fewer and shorter steps.
+     - CPU table and clean-clone CI time in the README

@@ -2,7 +2,8 @@
 // We register the comparators' thermometer word on CLKD, remove single bubbles by a
 // three-input majority, encode it to binary and register D with READY one cycle later.
 // READY waits for a WAKE count after the reset is released and drops for MODE words after
-// every change of the synchronised bypass bit BYPQ.
+// every change of the synchronised bypass bit BYPQ. VOK, the supply detector's slice, is taken
+// with each thermometer word: a low bit marks that word invalid and restarts the WAKE count.
 
 module tutrix_backend #(
     parameter int WAKE = 12,
@@ -13,6 +14,7 @@ module tutrix_backend #(
     input  logic        BIASOK,
     input  logic        BYP,
     input  logic [15:1] T,
+    input  logic        VOK,
     output logic [3:0]  D,
     output logic        READY,
     output logic        BYPQ
@@ -36,11 +38,16 @@ module tutrix_backend #(
     assign reset_n = reset_sync[1];
 
     // wake-up count
+    // VOK stays out of the asynchronous reset because PD clears it, and a cleared bit would hold
+    // the reset for ever. A low bit instead clears the count here, on the edge that takes its word.
     logic [WAKE_BITS-1:0] wake_count;
     logic wake_done;
 
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
+            wake_count <= '0;
+            wake_done  <= 1'b0;
+        end else if (!VOK) begin
             wake_count <= '0;
             wake_done  <= 1'b0;
         end else if (!wake_done) begin
@@ -84,7 +91,7 @@ module tutrix_backend #(
             word_valid  <= 1'b0;
         end else begin
             thermometer <= T;
-            word_valid  <= wake_done && (mode_count == '0);
+            word_valid  <= wake_done && (mode_count == '0) && VOK;
         end
     end
 

@@ -21,8 +21,10 @@ def section(run, commit, date):
     return "\n".join([
         BEGIN,
         f"Every figure below comes from one run of `make test` on commit {commit} ({date}), whose verdict "
-        f"was SIGNOFF {verdict}. \"Schematic\" marks a figure simulated from the schematic netlists, with no "
-        "layout extracted yet. Rows that are not met stand in signoff/pending with their reasons.",
+        f"was SIGNOFF {verdict}. Every bench that holds the comparator slice simulates its extracted layout. "
+        "\"On the schematic\" marks a row whose bench also holds blocks that are not drawn (the reference, "
+        "clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending "
+        "with their reasons.",
         "",
         table,
         END,

@@ -1,6 +1,6 @@
-* tutrix_core: ladder, fifteen comparator slices, reference, clock
+* tutrix_core: ladder, fifteen comparator slices, supply detector, reference, clock
 
-.subckt tutrix_core VDD VSS VIN VREFP VREFN CLK PD BYPQ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 CLKD BIASOK
+.subckt tutrix_core VDD VSS VIN VREFP VREFN CLK PD BYPQ T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 CLKD BIASOK VOK
 
 * reference and clock
 xbias VDD VSS PD VBN BIASOK tutrix_bias
@@ -30,6 +30,12 @@ xs13 VDD VSS VIN13 TAP12 TAP13 VBN BYPX PDB CLKL13 T13 tutrix_slice
 xs14 VDD VSS VIN14 TAP13 TAP14 VBN BYPX PDB CLKL14 T14 tutrix_slice
 xs15 VDD VSS VIN15 TAP14 TAP15 VBN BYPX PDB CLKL15 T15 tutrix_slice
 xseg16 TAP15 TOP VSS tutrix_segment
+
+* supply detector
+* A sixteenth slice compares 12/17 of VDD with tap 8, so VOK falls below about 1.56 V. Its
+* segment is shorted to the tap, and PD alone drives its BYP, so it never enters bypass.
+xdiv VDD VSS PDB VDIV tutrix_divider
+xs16 VDD VSS VDIV TAPD TAPD VBN PD PDB CLKL16 VOK tutrix_slice
 
 * tap decoupling
 * A near-Nyquist input pushes about 13 uA a slice into the taps through the input pairs'
@@ -114,6 +120,14 @@ cclk12 CLKL12 VSS 2f
 cclk13 CLKL13 VSS 2f
 cclk14 CLKL14 VSS 2f
 cclk15 CLKL15 VSS 2f
+* The detector sits past slice 15, eight pitches from tap 8 and from the clock feed, so its tap
+* line and its own clock branch are each about 96 um of met2.
+rtapd TAP8 TAPD 19.2
+ctapd TAPD VSS 16f
+rclk16 CLKL CLKL16 19.2
+cclk16 CLKL16 VSS 16f
+cpd16 PD VSS 16f
+cvdiv VDIV VSS 3f
 * bias line, PDB and BYPX run the length of the array (180 um of met1)
 cvbn VBN VSS 25f
 cpdb PDB VSS 25f
@@ -134,5 +148,6 @@ ct12 T12 VSS 10f
 ct13 T13 VSS 10f
 ct14 T14 VSS 10f
 ct15 T15 VSS 10f
+cvok VOK VSS 10f
 cclkd CLKD VSS 20f
 .ends tutrix_core

@@ -48,12 +48,12 @@ def test_worst_tap_is_picked(tmp_path, ramp, monkeypatch, capsys, errors_mv, wor
 # records that cannot be measured
 
 def test_record_ends_before_window(tmp_path, ramp, monkeypatch, capsys):
-    bench_cases.write_taps(tmp_path / "taps.dat", (0.0,) * 5, end=170e-9)
-    assert_fails(run_bypass(tmp_path, monkeypatch, capsys), "does not cover 180 to 215 ns")
+    bench_cases.write_taps(tmp_path / "taps.dat", (0.0,) * 5, end=120e-9)
+    assert_fails(run_bypass(tmp_path, monkeypatch, capsys), "does not cover 130 to 170 ns")
 
 
 def test_record_ends_inside_window(tmp_path, ramp, monkeypatch, capsys):
-    bench_cases.write_taps(tmp_path / "taps.dat", (0.0,) * 5, end=200e-9)
+    bench_cases.write_taps(tmp_path / "taps.dat", (0.0,) * 5, end=150e-9)
     status, printed, error = run_bypass(tmp_path, monkeypatch, capsys)
     assert status != 0
     assert "tap_error_mv" not in printed

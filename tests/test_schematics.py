@@ -8,6 +8,7 @@ import pytest
 SCRIPTS = {
     "slice_cells.py": ["tutrix_segment", "tutrix_preamp", "tutrix_latch", "tutrix_postamp"],
     "bias_cells.py": ["tutrix_bias", "tutrix_refswitch", "tutrix_clock"],
+    "detector_cells.py": ["tutrix_divider"],
 }
 
 

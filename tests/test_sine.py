@@ -19,9 +19,9 @@ def run_sine(directory, monkeypatch, capsys):
     return run_main(sine, directory, monkeypatch, capsys)
 
 
-def ideal_codes():
-    # the words taken at the falling edges from 195 to 350 ns were decided 12.5 ns earlier
-    decisions = 195e-9 - 12.5e-9 + 5e-9 * np.arange(32)
+def ideal_codes(first_edge=125e-9):
+    # the words taken at the 32 falling edges from first_edge were decided 12.5 ns earlier
+    decisions = first_edge - 12.5e-9 + 5e-9 * np.arange(32)
     vin = 1.1 + 0.2832 * np.sin(2 * np.pi * 93.75e6 * decisions)
     return np.clip(np.floor((vin - VREFN) / LSB), 0, 15)
 
@@ -52,13 +52,13 @@ def test_ideal_sine(cases, tmp_path, monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("inside, peak", [
-    (((262.5e-9, 3.0), (301e-9, -4.2)), 4.2),
-    (((262.5e-9, 5.1), (301e-9, -2.0)), 5.1),
-    (((196e-9, -0.8), (350e-9, 0.5)), 0.8),
+    (((150e-9, 3.0), (201e-9, -4.2)), 4.2),
+    (((150e-9, 5.1), (201e-9, -2.0)), 5.1),
+    (((126e-9, -0.8), (280e-9, 0.5)), 0.8),
 ])
 def test_tap8_peak(tmp_path, monkeypatch, capsys, inside, peak):
-    # larger spikes at 150 and 352 ns lie outside the window
-    bumps = ((150e-9, 9.0), (352e-9, -7.0)) + inside
+    # larger spikes at 60 and 282 ns lie outside the window
+    bumps = ((60e-9, 9.0), (282e-9, -7.0)) + inside
     bench_cases.write_sine(tmp_path / "sine.dat", tap_bumps=bumps)
     status, printed, error = run_sine(tmp_path, monkeypatch, capsys)
     assert status == 0, error
@@ -67,16 +67,19 @@ def test_tap8_peak(tmp_path, monkeypatch, capsys, inside, peak):
 
 # records that cannot be measured
 
-@pytest.mark.parametrize("options", [{"ready_low": (50,)}, {"first_ready": 40}])
-def test_ready_low_in_window(tmp_path, monkeypatch, capsys, options):
+@pytest.mark.parametrize("options, start", [
+    ({"ready_low": (30,)}, 122),
+    ({"first_ready": 29}, 122),
+])
+def test_ready_low_in_window(tmp_path, monkeypatch, capsys, options, start):
     bench_cases.write_sine(tmp_path / "sine.dat", **options)
-    assert_fails(run_sine(tmp_path, monkeypatch, capsys), "READY is low inside the sine window")
+    assert_fails(run_sine(tmp_path, monkeypatch, capsys), f"READY is low inside the sine window from {start} ns")
 
 
 @pytest.mark.parametrize("options, message", [
-    ({"missing_pulses": (55,)}, "31 falling CLK edges"),
-    ({"extra_pulses": (55,)}, "33 falling CLK edges"),
-    ({"cycles": 70}, "31 falling CLK edges"),
+    ({"missing_pulses": (30,)}, "31 falling CLK edges in the window from 122 ns"),
+    ({"extra_pulses": (30,)}, "33 falling CLK edges in the window from 122 ns"),
+    ({"cycles": 56}, "31 falling CLK edges in the window from 122 ns"),
 ])
 def test_wrong_edge_count(tmp_path, monkeypatch, capsys, options, message):
     bench_cases.write_sine(tmp_path / "sine.dat", **options)

@@ -49,7 +49,7 @@ def test_garbled_search_raises():
         bench.read_search(search_log(TAP, flip=4), 1, VDD)
     text = search_log(TAP + 1e-3)
     with pytest.raises(bench.BenchError, match="steps"):
-        bench.read_search(text.replace("probe1 9", "probe1 x"), 1, VDD)
+        bench.read_search(text.replace(f"probe1 {bench.SEARCH_STEPS - 1} ", "probe1 x "), 1, VDD)
     with pytest.raises(bench.BenchError, match="bracket_high"):
         bench.read_search(text.replace("bracket_high1", "bracket_hi"), 1, VDD)
 

@@ -29,10 +29,9 @@ def test_two_wakes(cases, tmp_path, monkeypatch, capsys):
     assert float(printed["ready_1_ns"]) == pytest.approx(21.6, abs=1e-3)
     assert float(printed["ready_2_ns"]) == pytest.approx(31.6, abs=1e-3)
     assert float(printed["ready_ns"]) == pytest.approx(31.6, abs=1e-3)
-    assert printed["ready_words"] == "38"
+    assert printed["ready_words"] == "50"
     assert printed["bad_ready_codes"] == "0"
-    assert printed["byp_margin_words"] == "6"
-    assert printed["byp_recovery_words"] == "0"
+    assert float(printed["tap_error_lsb"]) == pytest.approx(0, abs=1e-4)
 
 
 @pytest.mark.parametrize("waits", [(5, 3), (2, 7), (7, 2)])
@@ -45,9 +44,8 @@ def test_worst_delay_in_either_order(tmp_path, monkeypatch, capsys, waits):
     assert float(printed["ready_2_ns"]) == pytest.approx(delays[1], abs=1e-3)
     assert float(printed["ready_ns"]) == pytest.approx(max(delays), abs=1e-3)
 
-    # 6 words after start-up, then each stretch loses the words it waits for, and each of the
-    # two BYP changes 6 words
-    assert printed["ready_words"] == str(46 - sum(waits))
+    # 6 words after start-up, then each stretch loses the words it waits for
+    assert printed["ready_words"] == str(58 - sum(waits))
 
 
 # wrong words
@@ -67,42 +65,42 @@ def test_wrong_ready_words(tmp_path, monkeypatch, capsys, wrong_codes, flipped_b
     status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
     assert status == 0, error
     assert printed["bad_ready_codes"] == str(bad)
-    assert printed["ready_words"] == "38"
+    assert printed["ready_words"] == "50"
 
 
-# words after a BYP change
+# ladder taps at the first READY-high word
 
-# BYP changes at cycles 46 and 58; the first word after each is 47 or 59, and READY is low for
-# words 48 to 53 and 60 to 65.
-@pytest.mark.parametrize("flipped_bits, recoveries, margins", [
-    ({}, (0, 0), (6, 6)),
-    ({50: 4}, (4, 0), (3, 6)),
-    ({50: 4, 64: 12}, (4, 6), (3, 1)),
-    ({52: 4, 62: 12}, (6, 4), (1, 3)),
-    ({47: 2, 49: 9}, (3, 0), (4, 6)),
+# The first READY-high words after the two PD falls are decided at cycles 17 and 33, and the taps
+# are settled from cycle 40 on.
+@pytest.mark.parametrize("tap_errors, first, second", [
+    ((), 0.0, 0.0),
+    (((4, 7.5, 14, 18),), 0.2, 0.0),
+    (((4, 7.5, 14, 18), (12, -3.0, 28, 35)), 0.2, 0.08),
+    (((4, 3.0, 14, 18), (12, -11.25, 28, 35)), 0.08, 0.3),
+    (((9, 20.0, 14, 16),), 0.0, 0.0),
 ])
-def test_mode_margin(tmp_path, monkeypatch, capsys, flipped_bits, recoveries, margins):
-    bench_cases.write_wake(tmp_path / "wake.dat", flipped_bits=flipped_bits)
+def test_tap_error_at_first_ready_word(tmp_path, monkeypatch, capsys, tap_errors, first, second):
+    bench_cases.write_wake(tmp_path / "wake.dat", tap_errors=tap_errors)
     status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
     assert status == 0, error
-    assert printed["byp_1_recovery_words"] == str(recoveries[0])
-    assert printed["byp_2_recovery_words"] == str(recoveries[1])
-    assert printed["byp_1_margin_words"] == str(margins[0])
-    assert printed["byp_2_margin_words"] == str(margins[1])
-    assert printed["byp_recovery_words"] == str(max(recoveries))
-    assert printed["byp_margin_words"] == str(min(margins))
-    # word 47 has READY high, so a wrong bit there is also a bad word
-    assert printed["bad_ready_codes"] == str(int(47 in flipped_bits))
+    assert float(printed["tap_error_1_lsb"]) == pytest.approx(first, abs=1e-4)
+    assert float(printed["tap_error_2_lsb"]) == pytest.approx(second, abs=1e-4)
+    assert float(printed["tap_error_lsb"]) == pytest.approx(max(first, second), abs=1e-4)
+
+
+def test_tap_still_moving_at_record_end(tmp_path, monkeypatch, capsys):
+    # the second stretch ends with tap 6 off, so its settled level is the wrong one
+    bench_cases.write_wake(tmp_path / "wake.dat", tap_errors=((6, 7.5, 30, 80),))
+    status, printed, error = run_wake(tmp_path, monkeypatch, capsys)
+    assert status == 0, error
+    assert float(printed["tap_error_2_lsb"]) == pytest.approx(0.0, abs=1e-4)
 
 
 # records that cannot be measured
 
 @pytest.mark.parametrize("options, message", [
-    pytest.param({"byp": ()}, "BYP never changes", id="byp_never_changes"),
-    pytest.param({"mode": 0}, "READY never falls after BYP changes at 234.5 ns",
-                 id="ready_stays_high_after_byp_change"),
-    pytest.param({"cycles": 64}, "READY never rises again after BYP changes at 294.5 ns",
-                 id="ready_still_low_at_record_end"),
+    pytest.param({"cycles": 36}, "the awake stretch from 144.5 ns is too short to settle the taps",
+                 id="record_ends_before_taps_settle"),
     pytest.param({"waits": (3, None)}, "READY never rises after PD falls at 144.5 ns",
                  id="ready_never_rises_after_second_wake"),
     pytest.param({"pulses": (), "waits": ()}, "PD never falls", id="no_wake_in_record"),
@@ -126,8 +124,8 @@ def drop_clkd(lines):
 
 
 @pytest.mark.parametrize("garble, message", [
-    (cut_inside_line, "values, expected 26"),
-    (drop_clkd, "25 columns, expected 26"),
+    (cut_inside_line, "values, expected 40"),
+    (drop_clkd, "39 columns, expected 40"),
 ])
 def test_garbled_record(cases, tmp_path, monkeypatch, capsys, garble, message):
     lines = (cases / "wake_two.dat").read_text().splitlines()

@@ -8,7 +8,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 P = dict(
     seg_w="2p85", seg_l=3.14,
     pair_w=20.0, pair_l=0.8, pair_nf=4,
-    load_w="1p41", load_l=44.15,
+    load_w="1p41", load_l=21.52,
     head_w=4.0,
     tail_nf=4, sw_w=10.0, sw_nf=2,
     tgn_w=1.0, tgp_w=2.0,
@@ -35,8 +35,12 @@ def preamp():
           "ten times the bias diode, 100 uA")
     s.mos(150, 400, "M4", "nfet_01v8", P["sw_w"], 0.15, int(P["sw_nf"]), "SINK", "BYPB", "VSS", "VSS",
           "tail switch, about 10 mV at 100 uA")
-    s.res(0, -250, "R1", P["load_w"], P["load_l"], "HEADN", "OUTN", "VSS", "10.4 kohm, 1.41 um wide for 1 mV of offset")
-    s.res(300, -250, "R2", P["load_w"], P["load_l"], "HEADP", "OUTP", "VSS")
+    s.res(0, -250, "R1A", P["load_w"], P["load_l"], "HEADN", "MIDN", "VSS",
+          "two halves in series, 10.4 kohm, 1.41 um wide for 1 mV of offset")
+    s.res(0, -150, "R1B", P["load_w"], P["load_l"], "MIDN", "OUTN", "VSS",
+          "halves for the interdigitated layout, the second head's 255 ohm taken off the length")
+    s.res(300, -250, "R2A", P["load_w"], P["load_l"], "HEADP", "MIDP", "VSS")
+    s.res(300, -150, "R2B", P["load_w"], P["load_l"], "MIDP", "OUTP", "VSS")
     s.mos(0, -450, "M5", "pfet_01v8", P["head_w"], 0.15, 1, "HEADN", "BYP", "VDD", "VDD",
           "own header per load, so the outputs never join in bypass")
     s.mos(300, -450, "M6", "pfet_01v8", P["head_w"], 0.15, 1, "HEADP", "BYP", "VDD", "VDD")

@@ -11,7 +11,7 @@ from tutrix.records import RecordError, read_columns
 TAPS = (1, 4, 8, 12, 15)
 
 # VIN is parked below the scale over this window, after the reference has settled
-DC_WINDOW = (180e-9, 215e-9)
+DC_WINDOW = (130e-9, 170e-9)
 
 
 def tap_error_mv(path):

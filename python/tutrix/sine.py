@@ -11,7 +11,7 @@ from tutrix.records import read_columns
 COLUMNS = ("time", "vin", "clk", "d0", "d1", "d2", "d3", "ready", "tap8")
 
 # 32 words, a whole number of sine cycles, taken on the falling CLK edges in this window
-WINDOW = (192e-9, 351e-9)
+WINDOW = (122e-9, 281e-9)
 WORDS = 32
 TAP8 = VREFN + 8 * LSB
 
@@ -20,16 +20,21 @@ def read_sine(path):
     return read_columns(path, COLUMNS)
 
 
-def sine_figures(columns, vdd):
+def window_codes(columns, vdd, window):
     time = columns["time"]
     falling = measure.clock_edges(time, columns["clk"], vdd, rising=False)
-    captures = falling[(falling >= WINDOW[0]) & (falling <= WINDOW[1])]
+    captures = falling[(falling >= window[0]) & (falling <= window[1])]
     if captures.size != WORDS:
-        raise measure.MeasurementError(f"{captures.size} falling CLK edges in the window, expected {WORDS}")
+        raise measure.MeasurementError(f"{captures.size} falling CLK edges in the window from "
+                                       f"{window[0] * 1e9:.0f} ns, expected {WORDS}")
     if not np.all(measure.logic_levels(time, columns["ready"], captures, vdd)):
-        raise measure.MeasurementError("READY is low inside the sine window")
-    codes = measure.sample_words(time, [columns[f"d{bit}"] for bit in range(4)], captures, vdd)
+        raise measure.MeasurementError(f"READY is low inside the sine window from {window[0] * 1e9:.0f} ns")
+    return measure.sample_words(time, [columns[f"d{bit}"] for bit in range(4)], captures, vdd)
 
+
+def sine_figures(columns, vdd):
+    time = columns["time"]
+    codes = window_codes(columns, vdd, WINDOW)
     window = (time >= WINDOW[0]) & (time <= WINDOW[1])
     tap = columns["tap8"][window]
     return [

@@ -8,9 +8,9 @@ TAP_COUNT = 15
 VREFN = 0.8
 VREFP = 1.4
 PERIOD = 5e-9
-FIRST_EDGE = 1e-9
-SEARCH_SPAN = 0.04
-SEARCH_STEPS = 10
+FIRST_EDGE = 0.5e-9
+SEARCH_SPAN = 0.02
+SEARCH_STEPS = 9
 OVERDRIVE = 2e-3
 KIT_CELLS = ("sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__dfrtp_1")
 
@@ -61,7 +61,7 @@ def clock():
             "xck2 clk_mid 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2"]
 
 
-def slice_lines(tap, steps):
+def slice_lines(tap, steps, bypass=False):
     """One slice with its own input source, 100 ohm, and the register input on Q.
 
     The input is a settable level plus a fixed step pattern (volts per clock cycle)."""
@@ -73,21 +73,22 @@ def slice_lines(tap, steps):
             points.append(f"{edge:.4g} {steps[cycle - 1]:.4g} {edge + 50e-12:.4g} {volts:.4g}")
     lines.append(f"vstep{tap} step{tap} level{tap} pwl({' '.join(points)})")
     lines.append(f"rin{tap} step{tap} vin{tap} 100")
-    lines.append(f"xslice{tap} vdd 0 vin{tap} tap{tap - 1} tap{tap} vbn 0 vdd clk q{tap} tutrix_slice")
+    byp = "vdd" if bypass else "0"
+    lines.append(f"xslice{tap} vdd 0 vin{tap} tap{tap - 1} tap{tap} vbn {byp} vdd clk q{tap} tutrix_slice")
     lines.append(f"xreg{tap} 0 q{tap} vdd 0 0 vdd vdd reg{tap} sky130_fd_sc_hd__dfrtp_1")
     return lines
 
 
-def circuit(folder, taps, steps):
+def circuit(folder, taps, steps, bypass=False):
     kit = os.path.join(folder, "kit_cells.spice")
     with open(kit, "w") as file:
         file.write(kit_cells())
     lines = [".include " + os.path.abspath(os.environ["SIGNOFF_HEADER"]), ".include " + os.path.abspath(os.environ["SIGNOFF_NETLIST"]),
-             ".include " + os.path.abspath("spice/tutrix_slice.spice"), ".include " + kit, "",
+             ".include " + kit, "",
              "vdd vdd 0 dc {vdd}"]
     lines += ladder(taps) + bias() + clock()
     for tap in taps:
-        lines += slice_lines(tap, steps)
+        lines += slice_lines(tap, steps, bypass)
     return lines
 
 
@@ -110,7 +111,7 @@ def search_control(taps, vdd):
 
     for end in ("low", "high"):
         lines += [apply(tap, f"${end}{tap}") for tap in taps]
-        lines.append(f"tran 10p {stop:.4g}")
+        lines.append(f"tran 10p {stop:.4g} 0 20p")
         for tap in taps:
             lines += [f"meas tran q{tap} find v(q{tap}) at={sample:.4g}", f"echo bracket_{end}{tap} ${end}{tap} $&q{tap}"]
         lines.append("destroy all")
@@ -118,7 +119,7 @@ def search_control(taps, vdd):
     for tap in taps:
         lines += [f"  let mid{tap} = ($low{tap} + $high{tap}) / 2", f"  set mid{tap} = \"$&mid{tap}\"",
                   "  " + apply(tap, f"$mid{tap}")]
-    lines.append(f"  tran 10p {stop:.4g}")
+    lines.append(f"  tran 10p {stop:.4g} 0 20p")
     for tap in taps:
         lines += [f"  meas tran q{tap} find v(q{tap}) at={sample:.4g}",
                   f"  echo probe{tap} $&step $mid{tap} $&q{tap}",

@@ -1,17 +1,21 @@
-"""Post script of the wake-up bench: READY delay, READY-high words that are wrong, and the
-READY-low words left after the last wrong word that follows a BYP change."""
+"""Post script of the wake-up bench: READY delay, READY-high words that are wrong, and how far the
+ladder taps still are from their settled levels at the first READY-high word."""
 
 import sys
 
 import numpy as np
 
 from tutrix import measure, post
-from tutrix.ramp import CODES, ideal_code, word_edges
+from tutrix.ramp import CODES, LSB, ideal_code, word_edges
 from tutrix.records import read_columns
 
 SLICES = CODES - 1
-COLUMNS = ("time", "vin", "clk", "pd", "d0", "d1", "d2", "d3", "ready", "clkd") + tuple(
-    f"t{k}" for k in range(1, SLICES + 1)) + ("byp",)
+WORD_COLUMNS = ("time", "vin", "clk", "pd", "d0", "d1", "d2", "d3", "ready", "clkd") + tuple(
+    f"t{k}" for k in range(1, SLICES + 1))
+COLUMNS = WORD_COLUMNS + tuple(f"tap{k}" for k in range(1, SLICES + 1))
+
+# a tap's settled level is its mean over the last 25 ns before the next PD rise or the record's end
+SETTLED_WINDOW = 25e-9
 
 
 def read_wake(path):
@@ -66,33 +70,30 @@ def bad_words(ready, wrong):
     return int(np.count_nonzero(wrong & ready)), int(np.count_nonzero(ready))
 
 
-def mode_changes(columns, deciding, ready, wrong, vdd):
-    """For each BYP change, (words up to the last wrong one, READY-low words after it).
-
-    Words are counted from the first one decided after the BYP edge until READY, having fallen
-    for the MODE count, is high again. The second figure is the margin that the count leaves.
-    """
+def tap_errors(columns, deciding, ready, vdd):
+    """For each PD fall, the worst distance in LSB of any tap from its settled level at the
+    decision of the first READY-high word after it."""
     time = columns["time"]
-    edges = np.sort(np.concatenate([measure.crossings(time, columns["byp"], vdd / 2, rising=True),
-                                    measure.crossings(time, columns["byp"], vdd / 2, rising=False)]))
-    if edges.size == 0:
-        raise measure.MeasurementError("BYP never changes")
-    results = []
-    for edge in edges:
-        after = np.nonzero(deciding > edge)[0]
-        low = after[~ready[after]]
-        if low.size == 0:
-            raise measure.MeasurementError(f"READY never falls after BYP changes at {edge * 1e9:.1f} ns")
-        back = after[(after > low[0]) & ready[after]]
-        if back.size == 0:
+    wakes = measure.crossings(time, columns["pd"], vdd / 2, rising=False)
+    sleeps = measure.crossings(time, columns["pd"], vdd / 2, rising=True)
+    errors = []
+    for wake in wakes:
+        later = sleeps[sleeps > wake]
+        end = later[0] if later.size else time[-1]
+        first = np.nonzero((deciding > wake) & (deciding < end) & ready)[0]
+        if first.size == 0:
+            raise measure.MeasurementError(f"no READY-high word after PD falls at {wake * 1e9:.1f} ns")
+        window = (time >= end - SETTLED_WINDOW) & (time < end)
+        if deciding[first[0]] >= end - SETTLED_WINDOW or np.count_nonzero(window) < 2:
             raise measure.MeasurementError(
-                f"READY never rises again after BYP changes at {edge * 1e9:.1f} ns")
-        stretch = after[after < back[0]]
-        failing = np.nonzero(wrong[stretch])[0]
-        recovery = int(failing[-1]) + 1 if failing.size else 0
-        margin = int(np.count_nonzero(~ready[stretch[recovery:]]))
-        results.append((recovery, margin))
-    return results
+                f"the awake stretch from {wake * 1e9:.1f} ns is too short to settle the taps")
+        worst = 0.0
+        for k in range(1, SLICES + 1):
+            tap = columns[f"tap{k}"]
+            at_decision = measure.sample(time, tap, [deciding[first[0]]])[0]
+            worst = max(worst, abs(at_decision - float(np.mean(tap[window]))) / LSB)
+        errors.append(worst)
+    return errors
 
 
 def figures(directory, vdd):
@@ -100,17 +101,15 @@ def figures(directory, vdd):
     delays = ready_delays(columns, vdd)
     deciding, ready, wrong = words(columns, vdd)
     bad, ready_words = bad_words(ready, wrong)
-    changes = mode_changes(columns, deciding, ready, wrong, vdd)
+    errors = tap_errors(columns, deciding, ready, vdd)
     for index, delay in enumerate(delays, start=1):
         yield f"ready_{index}_ns", delay * 1e9
     yield "ready_ns", float(delays.max() * 1e9)
     yield "ready_words", ready_words
     yield "bad_ready_codes", bad
-    for index, (recovery, margin) in enumerate(changes, start=1):
-        yield f"byp_{index}_recovery_words", recovery
-        yield f"byp_{index}_margin_words", margin
-    yield "byp_recovery_words", max(recovery for recovery, _ in changes)
-    yield "byp_margin_words", min(margin for _, margin in changes)
+    for index, error in enumerate(errors, start=1):
+        yield f"tap_error_{index}_lsb", error
+    yield "tap_error_lsb", max(errors)
 
 
 def main():

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes wake_two.dat, taps_offset.dat and sine_ideal.dat here (python3 make_bench_cases.py)."""
+"""Writes wake_two.dat, mode_two.dat, taps_offset.dat and sine_ideal.dat here (python3 make_bench_cases.py)."""
 
 import math
 from pathlib import Path
@@ -87,7 +87,7 @@ def wake_code(cycle):
 
 
 def write_wake(path, cycles=72, startup_ready=4, pulses=((12, 14), (26, 28)), waits=(3, 5),
-               wrong_codes=None, flipped_bits=None, byp=(46, 58), mode=6):
+               wrong_codes=None, flipped_bits=None, byp=(46, 58), mode=6, kind="wake", tap_errors=()):
     """Two PD pulses given as (cycle PD rises in, cycle PD falls in), both 2 ns after that CLK rise.
 
     After each PD fall the first READY word is decided waits[j] cycles later (None: never), so
@@ -97,7 +97,14 @@ def write_wake(path, cycles=72, startup_ready=4, pulses=((12, 14), (26, 28)), wa
     BYP changes 2 ns after the CLK rise of each cycle in byp. As behind a two-stage synchroniser,
     the words decided in the mode cycles from two cycles later have READY low, so the first word
     decided after a change at cycle c is word c + 1 and READY is high again from word c + 2 + mode.
+
+    kind "wake" writes the wake bench's columns, with the fifteen ladder taps and no BYP change;
+    tap_errors holds (tap, mV, first cycle, last cycle), a tap that stands that far from its level
+    from the CLK rise of the first cycle to that of the last. kind "mode" writes the bypass round
+    trip's columns, with BYP and no taps.
     """
+    if kind == "wake":
+        byp = ()
     wrong_codes = wrong_codes or {}
     flipped_bits = flipped_bits or {}
     byp_changes = [(rise(cycle) + PD_OFFSET, index % 2 == 0) for index, cycle in enumerate(byp)]
@@ -163,14 +170,25 @@ def write_wake(path, cycles=72, startup_ready=4, pulses=((12, 14), (26, 28)), wa
             changes.append((reset, 0))
 
     names = ["time", "v(VIN)", "v(CLK)", "v(PD)", "v(D0)", "v(D1)", "v(D2)", "v(D3)", "v(READY)",
-             "v(xdut.clkd)"] + [f"v(xdut.t{k})" for k in range(1, SLICES + 1)] + ["v(BYP)"]
+             "v(xdut.clkd)"] + [f"v(xdut.t{k})" for k in range(1, SLICES + 1)]
     waveforms = {
         "v(VIN)": steps(mid_code(wake_code(0)), vin[1:]),
         "v(CLK)": logic(clock),
         "v(PD)": logic(pd_changes),
         "v(xdut.clkd)": logic(clkd),
-        "v(BYP)": logic(byp_changes),
     }
+    if kind == "wake":
+        names += [f"v(xdut.xcore.tap{k})" for k in range(1, SLICES + 1)]
+        for k in range(1, SLICES + 1):
+            changes = []
+            for tap, millivolts, first, last in tap_errors:
+                if tap == k:
+                    changes += [(rise(first), VREFN + k * LSB + 1e-3 * millivolts),
+                                (rise(last), VREFN + k * LSB)]
+            waveforms[f"v(xdut.xcore.tap{k})"] = steps(VREFN + k * LSB, changes)
+    else:
+        names.append("v(BYP)")
+        waveforms["v(BYP)"] = logic(byp_changes)
     for name, changes in outputs.items():
         waveforms[f"v({name})"] = logic(changes)
     for k, changes in thermometer.items():
@@ -182,7 +200,7 @@ def write_wake(path, cycles=72, startup_ready=4, pulses=((12, 14), (26, 28)), wa
 # reference taps at DC
 
 def write_taps(path, errors_mv, end=300e-9):
-    """Taps at VREFN + k LSB plus errors_mv (one per tap) from 180 to 215 ns, with a 1 mV ripple.
+    """Taps at VREFN + k LSB plus errors_mv (one per tap) from 130 to 170 ns, with a 1 mV ripple.
 
     The taps sit 12 mV high before the window and 8 mV low after it, so a wrong window shows.
     """
@@ -190,7 +208,7 @@ def write_taps(path, errors_mv, end=300e-9):
 
     def tap(k, error_mv):
         def waveform(time):
-            offset = np.where(time < 180e-9, 12.0, np.where(time > 215e-9, -8.0, error_mv))
+            offset = np.where(time < 130e-9, 12.0, np.where(time > 170e-9, -8.0, error_mv))
             ripple = np.sin(2 * np.pi * time / PERIOD)
             return VREFN + k * LSB + 1e-3 * (offset + ripple)
         return waveform
@@ -210,8 +228,8 @@ def sine_code(time):
     return int(np.clip(math.floor((float(sine_vin(time)) - VREFN) / LSB), 0, 15))
 
 
-def write_sine(path, cycles=71, first_ready=30, ready_low=(), missing_pulses=(), extra_pulses=(),
-               tap_bumps=((150e-9, 9.0), (262.5e-9, 3.0), (301e-9, -4.2), (352e-9, 7.0))):
+def write_sine(path, cycles=64, first_ready=10, ready_low=(), missing_pulses=(), extra_pulses=(),
+               tap_bumps=((60e-9, 9.0), (150e-9, 3.0), (201e-9, -4.2), (282e-9, 7.0))):
     """A converter without errors: the word decided at CLK rise n is on D from rise n+1 + 3.6 ns.
 
     tap_bumps are (time, mV) spikes on TAP8, ready_low lists words shown with READY low, and
@@ -252,6 +270,7 @@ def write_sine(path, cycles=71, first_ready=30, ready_low=(), missing_pulses=(),
 
 def main():
     write_wake(HERE / "wake_two.dat")
+    write_wake(HERE / "mode_two.dat", pulses=(), waits=(), kind="mode")
     write_taps(HERE / "taps_offset.dat", errors_mv=(0.3, 1.5, -0.6, -2.5, 0.9))
     write_sine(HERE / "sine_ideal.dat")
 

@@ -4,19 +4,23 @@ Tutrix is a 4-bit, 200 MS/s flash ADC hard macro for SKY130 (sky130A). It digiti
 sense signal of a motor-control chip for cycle-by-cycle current limiting, powers down between PWM bursts
 and wakes in a defined time. Fifteen comparator slices compare VIN with the taps of a res_high_po ladder
 between VREFN (0.8 V) and VREFP (1.4 V), so one LSB is 37.5 mV. Each slice is a resistively loaded
-nfet_01v8_lvt preamplifier that a transmission gate can bypass, a dynamic latch whose linear-region input
-devices are cross-coupled for offset compensation, and an inverter post-amplifier into a NAND SR latch.
-A SystemVerilog back end registers the thermometer word, removes bubbles, encodes it and raises READY
-once the converter has woken.
+nfet_01v8_lvt preamplifier that a transmission gate can bypass, a dynamic latch with four linear-region
+input devices, and an inverter post-amplifier into a NAND SR latch. The latch's input devices are two a
+side in the schematic (M1 and M4 take INP, M2 and M3 take INN), and the drawn slice crosses them as a
+common-centroid quad, so their cross-coupling for offset compensation is the layout's. A sixteenth slice
+compares a divided-down VDD with tap 8 and tells the back end whether the supply is in range. A
+SystemVerilog back end registers the thermometer word, removes bubbles, encodes it and raises READY
+once the converter has woken and while the supply is good.
 
 ```
- VREFP ─[refswitch]─┬─ seg16 ─ tap15 ─ ... ─ tap1 ─ seg1 ─ VREFN
-                    │            │              │
- VIN ───────────────┼──────► slice15  ...   slice1 ──► T[15:1] ──► back end ──► D[3:0], READY
+ VREFP ─[refswitch]─┬─ seg16 ─ tap15 ─ ... ─ tap8 ─ ... ─ tap1 ─ seg1 ─ VREFN
+                    │            │             │            │
+ VIN ───────────────┼──────► slice15  ...      │  ...   slice1 ──► T[15:1] ─┐
+ VDD ─[divider]─────┼──────────────────────► slice16 ──► VOK ──────────────┴► back end ──► D[3:0], READY
  CLK ──► clock (PD gate, tree) ──► CLKL to slices, CLKD (inverted, delayed) to back end
- PD ───► clock, bias, refswitch, slices (bypass state, SR latches cleared), back end reset
- BYP ──► back end (synchroniser) ──► BYPQ ──► slices
- bias (beta multiplier, start-up, PD) ──► VBN to the 15 tails, BIASOK to the back end
+ PD ───► clock, bias, refswitch, divider, slices (bypass state, SR latches cleared), back end reset
+ BYP ──► back end (synchroniser) ──► BYPQ ──► slices 1 to 15
+ bias (beta multiplier, start-up, PD) ──► VBN to the 16 tails, BIASOK to the back end
 ```
 
 The datasheet is doc/datasheet.md. Design faults found before and during the design are in
@@ -68,16 +72,29 @@ judges every row of the specification at the typical, slow and fast corners, and
 verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 list of open items, signoff/pending, which CI prints on every run.
 
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/tutrix.toml | models | the specification's rows and the project's own on the whole converter and its blocks, with the slice simulated from its extracted layout |
+| signoff/slice.toml | analog | the drawn slice alone: DRC in KLayout and Magic, LVS, extraction, one row on the extracted slice and the layout fault |
+| signoff/crossings.toml | models | the reference and clock with the passives crossed against the transistors (slow with low resistors and capacitors, fast with high) |
+
 ## Use
 
 After a fresh clone, on a machine with the tools listed in .ci/run:
 
 | Command | What it does |
 |---|---|
-| `make ramp-tt` | builds the netlists and converts a slow full-scale ramp at typical, then prints missing codes, monotonicity errors and the 15 transition levels |
 | `make test` | builds everything from source, runs the Python tests, prints signoff/pending and runs `signoff run` on every configuration in signoff/ |
+| `make ramp-tt` | builds the netlists and converts a full-scale ramp at typical, then prints missing codes, monotonicity errors and the 15 transition levels |
+| `make layout` | draws the slice with Magic into build/layout/tutrix_slice.gds; `make layout-png` redraws doc/slice_layout.png |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply and temperature ranges and with the passives crossed (doc/crossings.md) |
+| `make datasheet-slice` | the latch's input devices at the decision at each corner, and the slices' offsets with the preamplifiers bypassed (characterize/datasheet.toml) |
+| `make supply-ramp`, `make ramp-low-sweep` | the 10 us supply ramp on the detector, reference and back end, and the coarse ramp at falling supplies at ss (doc/crossings.md) |
+| `make bench-times` | every bench at each corner its rows use, one at a time, with its CPU time (the table below) |
 
-.ci/run installs what the build needs and calls `make test`.
+.ci/run installs what the build uses and calls `make test`. The runs behind `make crossings`,
+`make datasheet-slice`, `make supply-ramp` and `make bench-times` are too long for CI; their results are
+recorded in doc/ with the command and date that made them.
 
 ## Run time
 
@@ -95,10 +112,12 @@ The clean-clone `.ci/run` of commit 40768c4 (2026-12-25, empty HOME, 8 cores) to
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, typed out by the scripts beside them |
+| layout/ | the slice's Magic Tcl script |
 | spice/ | upper levels: slice, core, macro, and the back end's RTL wrapped for ngspice |
 | rtl/, flow/ | back end in SystemVerilog and its Yosys script |
 | benches/ | ngspice decks of the benches |
-| python/tutrix/ | measurement code and the slice searches, with tests in tests/ |
-| scripts/ | gate netlist to SPICE, datasheet plots |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | datasheet, design review, failure notes |
+| python/tutrix/ | measurement code and the slice and detector searches, with tests in tests/ |
+| scripts/ | gate netlist to SPICE, layout picture, datasheet plots and tables, bench CPU times |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| characterize/ | configurations for the datasheet and crossing runs outside CI |
+| doc/ | datasheet, design review, crossings, failure notes |

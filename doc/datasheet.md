@@ -20,6 +20,12 @@ and the whole macro powers down with PD and wakes without help from the system.
 
 ## Operation
 
+Each comparator is a slice of its own: a resistively loaded preamplifier, a dynamic latch and an
+inverter post-amplifier into a NAND SR latch, with the ladder segment below its tap. The latch takes the
+preamplifier's outputs on four input devices that work in their linear region, two a side in the
+schematic, and the drawn slice places them as a crossed common-centroid quad with dummies. That
+crossing, like the input pair's quad, is part of the layout and not of the schematic's wiring.
+
 On each rising edge of CLK every comparator latches its decision. The back end runs on CLKD, a copy
 of CLK that the macro inverts and delays by 0.5 to 1.5 ns, so it registers the thermometer word about
 3.3 ns after the sampling edge. One cycle later the bubble-corrected, encoded word appears on D
@@ -29,7 +35,8 @@ checks setup and hold of D and READY to the falling edge at every corner (rows o
 output_hold).
 
 READY is low whenever a word may be wrong. That covers power-down, the wake-up count after PD falls
-or after the supply comes up, and a MODE count of 8 words after every change of BYP.
+or after the supply comes up, a supply below the detector's trip point, and a MODE count of 8 words
+after every change of BYP.
 
 | Control | D[3:0] | READY | Analog |
 |---|---|---|---|
@@ -46,12 +53,19 @@ BIASOK, a copy of the reference current against a weak pull-up, is low. PD also 
 once, so a short PD pulse restarts the whole wake-up. Once BIASOK is high and the reset has passed
 its two-stage synchroniser, a WAKE count of 12 cycles raises READY.
 
-Not built yet: BIASOK detects only reference current, which flows well below the lowest supply of
-1.62 V. During a slow supply ramp with PD low, READY can therefore rise while VDD is still outside the
-converter's range. The back end's reset is to gain a supply-level detector that releases it only where
-the converter works at every corner, checked by a slow-ramp case with the analog blocks and the
-detector on transistors. Until then the item stands in signoff/pending as supply_detector, and a
-system that ramps its supply with PD low should hold PD high until VDD has reached 1.62 V.
+BIASOK only says that the reference carries current, which it does well below the lowest supply of
+1.62 V. A supply detector therefore watches VDD. A res_high_po divider, off in power-down, brings VDD
+down to about 0.71 of its value, and a sixteenth slice compares that with tap 8 (1.1 V) on every clock,
+so READY is allowed only while VDD is above about 1.55 V. The trip point is set by matched resistors
+and the references, not by a threshold voltage. The supply bit is registered with the thermometer word,
+READY for each word needs that word's own bit, and a low bit also restarts the WAKE count, so READY
+returns only a full WAKE count after the supply has come back.
+
+| Supply event | READY |
+|---|---|
+| VDD ramps up with PD low | low until VDD is above the trip point, then high a WAKE count later |
+| VDD dips below the trip point while converting | low from the first word decided in the dip |
+| VDD returns | high a full WAKE count later |
 
 ## Bypass
 
@@ -62,8 +76,37 @@ the two outputs float apart and the loads never bridge VIN to the tap.
 
 A change of BYP in either direction does not restart the wake-up: the back end holds READY low for the
 MODE count of 8 words and keeps converting. The slowest recovery is 7 words, on entering bypass at ss
-(`signoff sim signoff/tutrix.toml wake --corner ss`, 2026-12-25), so the count leaves at least 2
-READY-low words after the last wrong one at every corner (row mode_margin).
+(`signoff sim signoff/tutrix.toml mode --corner ss`, 2026-12-25), so the count leaves at least 2
+READY-low words after the last wrong one (row mode_margin).
+
+Bypass trades precision for power. The latch alone has a larger and less even offset than the slice
+with its preamplifier, and at the top of the range it also has a systematic one.
+
+| Figure, extracted slice | tt | ss | ff |
+|---|---|---|---|
+| offset sigma at tap 1, bypassed (mV) | 4.79 | 7.02 | 4.83 |
+| offset sigma at tap 15, bypassed (mV) | 6.41 | 6.63 | 6.65 |
+| offset range at tap 15, bypassed (mV) | 0.0 to 27.5 | -1.7 to 27.5 | -0.3 to 25.8 |
+
+These come from `make datasheet-slice` (30 fixed-seed samples a corner, 2026-12-25); with the
+preamplifiers on, the same slices hold 1.8 to 2.3 mV of sigma (rows slice_offset_sigma and
+offset_sigma_top).
+
+## Linear-region input devices
+
+The latch's four input devices must work as voltage-controlled resistors when the latch decides. A
+deck of the latch alone, inputs 2 mV apart about 1.25 V through the preamplifier's 10 kohm, reads each
+device's drain-source voltage and saturation voltage when the outputs have split by 0.18 V
+(`make datasheet-slice`, latch_region, 2026-12-25, schematic).
+
+| Corner | split reached after the clock edge (ps) | largest vds (V) | least vdsat (V) | saturated until (ps) |
+|---|---|---|---|---|
+| tt | 198 | 0.044 | 0.260 | 121 |
+| ss | 256 | 0.011 | 0.234 | 131 |
+| ff | 171 | 0.113 | 0.309 | 119 |
+
+The devices are saturated only while the tail turns on, and linear from well before the decision at
+every corner.
 
 ## Characteristics
 

@@ -14,7 +14,7 @@ A DC sweep at that corner shows the current moving by 3.7% for a 10% supply step
 
 ## Fix
 
-Not fixed. A mirror of 8/2 um with a 1/1 um VPC bias device brings the step to 1.95% and the ramp case to 0 ns at this corner, but the larger gate area on VP makes the PD case miss the 55 ns limit after BIASOK at tt and ff (attempt 4 in the note on slow settling). The next step is to give the diode side its own cascode bias, so that M22 stays saturated without lowering the drain voltage of M1.
+Fixed afterwards by a wider mirror and wider cascodes, as the note "Reference current followed the supply ramp at ff, 1.62 V and 125 C" describes; the separate diode-side cascode bias proposed below did not help there. At the time of this note: a mirror of 8/2 um with a 1/1 um VPC bias device brings the step to 1.95% and the ramp case to 0 ns at this corner, but the larger gate area on VP makes the PD case miss the 55 ns limit after BIASOK at tt and ff (attempt 4 in the note on slow settling). The next step is to give the diode side its own cascode bias, so that M22 stays saturated without lowering the drain voltage of M1.
 
 ## Run
 
