@@ -1,9 +1,10 @@
 Tutrix reference start-up, BIASOK and reference switch
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tpd = 20n
 .param tramp = 10u
 .param tpulse = 300n
+.param tfast = 50n
 .param tstop = 10.4u
 
 * Case a: PD falls with the supply steady
@@ -80,6 +81,30 @@ xtc13 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40
 xtc14 tailc vbnc 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vtailc tailc 0 0.5
 
+* Case d: fast supply ramp with PD held low
+ve vdde 0 pwl(0 0 {tfast} 1.5)
+veff vdde_ff 0 pwl(0 0 {tfast} 1.5)
+rpde pde 0 100
+xe vdde 0 pde vbne oke tutrix_bias
+xokffe 0 0 oke 0 0 vdde_ff vdde_ff qe sky130_fd_sc_hd__dfrtp_1
+vmone tailmone 0 0.5
+xte0 tailmone vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte1 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte2 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte3 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte4 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte5 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte6 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte7 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte8 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte9 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte10 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte11 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte12 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte13 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xte14 taile vbne 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+vtaile taile 0 pwl(0 0 {tfast} 0.5)
+
 * Power-down leakage of the reference and the reference switch
 vl vddl 0 {vdd}
 vlff vddl_ff 0 {vdd}
@@ -93,6 +118,14 @@ xsl vddl 0 refpl topl pdl tutrix_refswitch
 xladl topl refnl 0 sky130_fd_pr__res_high_po W=1 L=24
 vrefnl refnl 0 0.8
 
+* BIASOK trip point, with VBN swept slowly from outside
+vm vddm 0 {vdd}
+rpdm pdm 0 100
+vbnm vbnm 0 pwl(0 0.3 1u 0.3 9u 1.0)
+xm vddm 0 pdm vbnm okm tutrix_bias
+vmonm tailmonm 0 0.5
+xtm0 tailmonm vbnm 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 * Reference switch on, with the ladder current flowing
 vs vdds 0 {vdd}
 rpds pds 0 100
@@ -101,7 +134,7 @@ xss vdds 0 refps tops pds tutrix_refswitch
 xlads tops refns 0 sky130_fd_pr__res_high_po W=1 L=24
 vrefns refns 0 0.8
 
-.save i(vmona) i(vmonb) i(vmonc) v(oka) v(okc) v(pda) v(pdc) v(vddb) i(va) i(vl) i(vrefpl) i(vrefps) v(refps) v(tops)
+.save i(vmona) i(vmonb) i(vmonc) i(vmonm) v(oka) v(okc) v(okm) v(pda) v(pdc) v(vddb) i(vmone) v(oke) v(vdde) i(va) i(vl) i(vrefpl) i(vrefps) v(refps) v(tops)
 .tran 0.1n {tstop} 0 1n
 
 .control
@@ -139,6 +172,19 @@ let late_ok = (time gt tpulse) * (v(okc) gt 0.5 * supply) * (ic lt 0.5 * ic_fin)
 let during = (time gt tpulse + 0.5n) * (time lt tpulse + 3n) * (v(okc) gt 0.5 * supply)
 let glitch = (vecmax(late_ok) + vecmax(during)) gt 0
 
+* Case d: BIASOK high while the fast ramp leaves the reference below half its current
+meas tran ie_end avg i(vmone) from=10.36u to=10.4u
+let ie = -i(vmone) / 10
+let ie_fin = -ie_end / 10
+let early = (v(oke) gt 0.5 * v(vdde)) * (ie lt 0.5 * ie_fin)
+let points = length(time)
+let step = time[1, points - 1] - time[0, points - 2]
+let early_s = mean(step * early[1, points - 1]) * (points - 1)
+
+* Reference current over the tail current at which BIASOK rises
+let half = 0.5 * supply
+meas tran itrip find i(vmonm) when v(okm)=half rise=1
+
 * Power-down leakage and switch resistance
 meas tran leak_vdd avg i(vl) from=10.3u to=10.4u
 meas tran leak_ref avg i(vrefpl) from=10.3u to=10.4u
@@ -154,8 +200,10 @@ let bias_uw = -1e6 * bias_i * supply
 let pd_leak_na = -1e9 * (leak_vdd + leak_ref)
 let refswitch_ohm = (1.4 - switch_top) / (-switch_i)
 let biasok_glitch = glitch
+let biasok_margin = ia_end / itrip
+let early_biasok_ns = 1e9 * early_s
 let settle_a_ns = 1e9 * settle_a
 let settle_b_ns = 1e9 * settle_b
-print settle_ns biasok_ns settle_after_ok_ns iref_ua bias_uw pd_leak_na refswitch_ohm biasok_glitch settle_a_ns settle_b_ns
+print settle_ns biasok_ns settle_after_ok_ns iref_ua bias_uw pd_leak_na refswitch_ohm biasok_glitch biasok_margin early_biasok_ns settle_a_ns settle_b_ns
 .endc
 .end

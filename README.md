@@ -98,14 +98,41 @@ recorded in doc/ with the command and date that made them.
 
 ## Run time
 
-The back end's gate netlist runs at about 0.73 s of CPU per simulated ns on its own, so a full ramp
-(1.53 us) with it would take about 19 minutes at one corner. The ramp and bypass benches therefore run
-the back end as its RTL in Icarus through ngspice's d_cosim, and the power, pd and wake benches keep
-the gate netlist, so that power and leakage count the logic. With d_cosim the ramp at tt took 10 min
-47 s of CPU (`signoff sim signoff/tutrix.toml ramp --corner tt` on the first commit's tree).
+A whole-converter nanosecond is dear: about 1.3 s of CPU with the back end as its RTL in Icarus
+(d_cosim) and about 2 s with its gate netlist, on a machine that runs seven other simulations beside
+it, and roughly half that on a quiet one. The benches that need the gates are the ones whose supply
+moves or whose rows count the logic's power or leakage (supply, power, pd); every other
+whole-converter bench runs the RTL. Every whole-converter deck starts with a 5 ns PD pulse, saves
+only what it measures and uses KLU (note "Whole-converter benches: a looser charge tolerance moved
+comparator decisions"), and the ramps climb 10 mV a word.
 
-The clean-clone `.ci/run` of commit 40768c4 (2026-12-25, empty HOME, 8 cores) took 1129 s for `make test`
-(18 min 49 s), of which the specification rows took 1054 s and the planted fault 69 s.
+CPU time of each bench at its slowest corner, one `signoff sim` a bench and corner with `-j 1`
+(scripts/bench_times.py, `make bench-times`, on 2026-12-25; the load column gives the machine's load
+average during the run, since a loaded machine stretches every run). A run is one corner, or one
+mismatch sample where a row has samples; `minutes` is set to at least twice the slowest run.
+
+| Bench | Back end | Slowest corner | CPU of the slowest run (s) | Load | Runs in CI | minutes |
+|---|---|---|---|---|---|---|
+| ramp | RTL | ss | 811 | 5 to 7 | tt, ss, ff | 30 |
+| bypass | RTL | tt | 761 | 5 to 7 | tt | 30 |
+| wake | RTL | ss | 492 | 5 to 7 | tt, ss, ff | 20 |
+| mode | RTL | ss | 475 | 5 to 7 | ss | 20 |
+| ramp_low | RTL | ss, 1.52 V | 294 | 2 to 4 | ss at 1.52 V | 12 |
+| power | gates | tt | 919 | 5 to 7 | tt | 35 |
+| pd | gates | ff | 64 | 5 to 7 | ff | 10 |
+| supply | gates | ss | 937 | 6 to 8 | ss | 40 |
+| offset | none | ss | 25 a sample | 5 to 7 | 30 samples at tt, ss, ff | 5 |
+| resolve | none | ss | 41 | 5 to 7 | tt, ss, ff | 10 |
+| trip | none | ss | 8 a sample | 2 to 4 | 10 samples at tt, ss, ff | 2 |
+| startup | none | tt | 85 (two runs, with the 1.62 V point) | 2 to 4 | tt, ss, ff, and ff at 1.62 V | 5 |
+| clock | none | ss | 4 | 5 to 7 | tt, ss, ff | 5 |
+
+The ramp, bypass, wake and mode figures include the extracted slice, which costs about half as much
+again per nanosecond as the schematic slice did. The supply bench's 937 s is from a run with six to
+eight simulations beside it (doc/crossings.md, "Supply detector"); the same deck took 415 s with
+three beside it.
+
+CI_TIME_PLACEHOLDER
 
 ## Layout
 

@@ -4,7 +4,7 @@ The signed-off corners pair slow transistors with cold and low supply, and fast 
 
 ## Reference, reference switch and clock
 
-We ran the startup bench (reference start-up after PD, supply ramp, short PD pulse, power-down leakage, switch resistance and BIASOK trip) and the clock bench at each crossing. Supply and temperature crossings use `signoff sim` with `--at` on a named corner. The passives crossings are corners of their own in signoff/crossings.toml, which keeps the startup and clock rows there because `at` moves only supply and temperature. All runs are on the schematic netlists, on 2026-12-25, in the working tree based on commit 39423c1.
+We ran the startup bench (reference start-up after PD, slow and fast supply ramps, short PD pulse, power-down leakage, switch resistance and BIASOK trip) and the clock bench at each crossing. Supply and temperature crossings use `signoff sim` with `--at` on a named corner. The passives crossings are corners of their own in signoff/crossings.toml, which keeps the startup and clock rows there because `at` moves only supply and temperature. All runs are on the schematic netlists, on 2026-12-25, in the working tree based on commit 39423c1.
 
 | Crossing | Transistors, supply, temperature, passives | Command |
 |---|---|---|
@@ -19,21 +19,21 @@ The clock bench ran with the same commands, `clock` in place of `startup`. The s
 
 ### Startup bench
 
-"Before" is the reference of commit 39423c1, "after" the mended one, and each cell gives both. The switch is unchanged, so refswitch_ohm has one value. Since signoff/crossings.toml is new, the passives crossings "before" ran with the same command on a copy of the tree that holds the old reference.
+The figures are for the present reference, which carries the SENSE capacitor of the note "Detector read high, unbiased, while BIASOK rose early on a fast supply ramp". The figures before and after the earlier mirror mend are in the note "Reference current followed the supply ramp at ff, 1.62 V and 125 C".
 
-| Where | settle_ns | biasok_ns | settle_after_ok_ns | biasok_glitch | iref_ua | refswitch_ohm | Result |
-|---|---|---|---|---|---|---|---|
-| tt | 65.7, 62.5 | 23.1, 22.1 | 42.6, 40.3 | 0, 0 | 9.92, 9.96 | 39.0 | pass |
-| ss | 78.6, 77.6 | 38.0, 37.3 | 40.6, 40.4 | 0, 0 | 8.32, 8.34 | 46.3 | pass |
-| ff | 56.0, 48.8 | 15.1, 14.0 | 40.9, 34.8 | 0, 0 | 13.97, 13.32 | 32.8 | pass |
-| ss, 125 C | 76.3, 72.3 | 28.1, 26.9 | 48.2, 45.4 | 0, 0 | 9.74, 9.66 | 39.5 | pass |
-| ff, 1.62 V | 349, 53.1 | 20.1, 18.9 | 36.3, 34.2 | 0, 0 | 13.58, 13.09 | 31.5 | failed before (supply ramp), pass after |
-| ff, -40 C | 56.7, 53.4 | 18.2, 17.6 | 38.5, 35.8 | 0, 0 | 10.11, 10.18 | 37.6 | pass |
-| ss, 1.98 V | 70.0, 67.3 | 25.8, 25.0 | 44.1, 42.3 | 0, 0 | 8.42, 8.48 | 52.2 | pass |
-| ss_rlow | 64.5, 63.2 | 32.3, 32.1 | 32.3, 31.1 | 0, 0 | 12.32, 12.35 | 46.4 | pass |
-| ff_rhigh | 67.6, 59.3 | 17.7, 15.8 | 49.9, 43.4 | 0, 0 | 8.96, 8.57 | 32.8 | pass |
+| Where | settle_ns | biasok_ns | settle_after_ok_ns | biasok_glitch | early_biasok_ns | iref_ua | refswitch_ohm | Result |
+|---|---|---|---|---|---|---|---|---|
+| tt | 64.5 | 23.8 | 40.7 | 0 | 0 | 9.96 | 39.0 | pass |
+| ss | 80.5 | 40.7 | 39.8 | 0 | 0 | 8.34 | 46.3 | pass |
+| ff | 50.5 | 14.9 | 35.6 | 0 | 0 | 13.32 | 32.8 | pass |
+| ss, 125 C | 75.5 | 29.4 | 46.1 | 0 | 0 | 9.66 | 39.5 | pass |
+| ff, 1.62 V | 54.5 | 20.0 | 34.5 | 0 | 0 | 13.09 | 31.5 | pass |
+| ff, -40 C | 54.5 | 18.7 | 35.8 | 0 | 0 | 10.18 | 37.6 | pass |
+| ss, 1.98 V | 69.5 | 27.3 | 42.2 | 0 | 0 | 8.48 | 52.2 | pass |
+| ss_rlow | 64.5 | 34.0 | 30.4 | 0 | 0 | 12.35 | 46.4 | pass |
+| ff_rhigh | 61.5 | 17.3 | 44.2 | 0 | 0 | 8.57 | 32.8 | pass |
 
-At ff with 1.62 V the supply-ramp case took 349 ns to come within 2%, against 100 ns. The mirror and cascodes were resized (note "Reference current followed the supply ramp at ff, 1.62 V and 125 C"), and the case stays as the row bias_startup_ff_low_supply in signoff/tutrix.toml. Its PD case settled in 56 ns before and 53 ns after. The mend raised the power-down leakage of the reference and switch at ff from 204 to 218 nA (pd_leak_na) and the reference's supply power at tt from 61.5 to 62.1 uW (bias_uw).
+Before the mirror was resized, the supply-ramp case at ff with 1.62 V took 349 ns to come within 2%, against 100 ns, and it stays as the row bias_startup_ff_low_supply in signoff/tutrix.toml. The fast ramp (0 to 1.5 V in 50 ns, PD low) left BIASOK high for 76 to 89 ns at tt, ss and ff with an unbiased reference before the SENSE capacitor, and for none of the time now (row bias_ramp_early). The capacitor costs 1 to 4 ns of biasok_ns, most at ss. Its stronger detector devices raised the reference's supply power at tt from 62.1 to 66.1 uW (bias_uw), and the power-down leakage at ff stays at 218 nA (pd_leak_na).
 
 The reference switch is not changed. Its resistance at ss with 1.98 V is 52.2 ohm, above the 50 ohm that its schematic note asks at ss, because the higher well voltage raises the switch threshold. The ladder then carries 66.7 uA, so the drop is 3.5 mV (0.093 LSB), still inside the 0.1 LSB that the 50 ohm protects.
 
@@ -41,13 +41,13 @@ The reference switch is not changed. Its resistance at ss with 1.98 V is 52.2 oh
 
 BIASOK compares a copy of the reference current with a PMOS pull-up that does not depend on res_high_po, while the current scales between 1/R and 1/R^2. We expected fast transistors with high resistors to leave it little margin. The startup bench prints biasok_margin, the final reference current over the tail current at which BIASOK rises while VBN is swept slowly from outside.
 
-| Where | iref_ua | biasok_margin, old reference | biasok_margin, mended |
-|---|---|---|---|
-| ff | 13.32 | 5.43 | 5.18 |
-| ff_rhigh | 8.57 | 3.48 | 3.33 |
-| ss, 1.98 V | 8.48 | 1.49 | 1.50 |
+| Where | iref_ua | biasok_margin, old reference | biasok_margin, mirror mended | biasok_margin, present |
+|---|---|---|---|---|
+| ff | 13.32 | 5.43 | 5.18 | 4.82 |
+| ff_rhigh | 8.57 | 3.48 | 3.33 | 3.08 |
+| ss, 1.98 V | 8.48 | 1.49 | 1.50 | 1.57 |
 
-At 125 C, R1 is 8.93 kohm on the kit's low resistor models and 11.92 kohm on the high ones (an operating point of R1 alone), a ratio of 0.75. The current falls to 0.64 of its ff value, between that ratio and its square, and the margin with it, so BIASOK still rises 15.8 ns after PD falls. The least margin is at ss with 1.98 V, where the pull-up is strongest, and BIASOK rises there after 25.0 ns. The old reference's margins come from `signoff sim` with the present startup bench on a copy of the tree that holds the reference of commit 39423c1 (ff_rhigh through signoff/crossings.toml, ff and ss at 1.98 V through a configuration with those two corners).
+At 125 C, R1 is 8.93 kohm on the kit's low resistor models and 11.92 kohm on the high ones (an operating point of R1 alone), a ratio of 0.75. The current falls to 0.64 of its ff value, between that ratio and its square, and the margin with it, so BIASOK still rises 17.3 ns after PD falls. The least margin is at ss with 1.98 V, where the pull-up is strongest, and BIASOK rises there after 27.3 ns. The present margins come from the commands in the table above. The old reference's margins come from `signoff sim` with the present startup bench on a copy of the tree that holds the reference of commit 39423c1 (ff_rhigh through signoff/crossings.toml, ff and ss at 1.98 V through a configuration with those two corners).
 
 ### Clock bench
 
@@ -69,7 +69,32 @@ The CLKD delay must lie between 0.5 and 1.5 ns. Its least margin is at ff and -4
 
 ### Run time
 
-A startup run takes about 75 s of CPU at its slowest points (ss, ss at 125 C and ff at 1.62 V), against 69 s before the BIASOK trip case was added, and a clock run takes 2.2 to 4.4 s (`ngspice -b run.sp` on the decks that the `signoff sim` commands above leave, 2026-12-25). `signoff run signoff/crossings.toml` took 108 to 163 s of CPU (56 to 83 s of wall time) on the shared 8-core machine.
+With the fast-ramp case a startup run took 26.8 s of CPU at ss, 29.0 s at tt and 29.8 s at ff, and the ss deck without that case took 20.8 s in the same session. A clock run takes 2.2 to 4.4 s. These are `ngspice -b run.sp` on the decks that the `signoff sim` commands above leave, on 2026-12-25. The CPU time depends on the machine's load, and an earlier session measured about 75 s for a startup run without the fast-ramp case. `signoff run signoff/crossings.toml` took 77 s of CPU (38 s of wall time) with the present reference, against 108 to 163 s (56 to 83 s of wall time) in that earlier session on the shared 8-core machine.
+
+## Comparator slice and the whole converter
+
+The slice's shortest bench is resolve (the slices at taps 1 and 15 on their ladder, an offset search
+and then 2 mV beyond it each way), and the whole converter's is wake (two wakes from PD with the back
+end as d_cosim). Both ran on the extracted slice with `make crossings CROSSING_BENCHES="resolve trip"`
+and `make crossings CROSSING_BENCHES="wake"` on 2026-12-25, after the reference's last change for
+the wake runs. The supply and temperature crossings use `signoff sim signoff/tutrix.toml BENCH --corner C
+--at temp=T --at vdd=V`, the passives crossings the corners ss_rlow and ff_rhigh of
+characterize/crossings.toml, which includes signoff/crossings.toml and adds these benches.
+
+| Where | Offset at tap 1 (mV) | Offset at tap 15 (mV) | Decision delay (ns, limit 2.2) | READY after PD (ns, limit 150) | Wrong READY-high words | Worst tap error (LSB, limit 0.1) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, 125 C | 0.20 | 0.12 | 0.83 | 111.4 | 0 | 0.031 |
+| ff, 1.62 V, 125 C | 0.04 | 0.20 | 0.59 | 101.1 | 0 | 0.009 |
+| ff, 1.98 V, -40 C | 1.45 | 1.21 | 0.34 | 100.7 | 0 | 0.005 |
+| ss, 1.98 V, -40 C | 1.45 | 1.21 | 0.50 | 105.9 | 0 | 0.017 |
+| ss_rlow | 0.20 | 0.04 | 0.84 | 116.5 | 0 | 0.004 |
+| ff_rhigh | 1.45 | 1.21 | 0.39 | 95.8 | 0 | 0.079 |
+
+Every case held. The offsets are those of the nominal slice with no mismatch, so they are the drawn
+slice's systematic part (note "Slice layout: 1.3 mV of systematic offset from the latch's first
+wiring"); they follow the supply more than the process. The tap error is largest with fast
+transistors and high resistors, where the ladder settles slowest after a wake, and still leaves
+0.02 LSB to the wake_tap_error row's limit, which CI holds only at the signed-off corners.
 
 ## Supply detector
 
@@ -89,7 +114,7 @@ The trip bench bisects VDD (1.48 to 1.64 V, 8 steps) on a deck that holds the re
 | ss | 1.5537 | 5.25 | 1.5379 | 1.5694 | 78.3 |
 | ff | 1.5534 | 5.34 | 1.5374 | 1.5695 | 53.9 |
 
-Slow transistors at 125 C, one of the crossings, gave 1.5381 to 1.5703 V (`--corner ss --at temp=125`). The bench sets VDD itself, so fast and hot at 1.62 V is the ff row above. The trip barely moves with the corner because the divider's ratio and the tap are both set by matched resistors. Most of the spread is the slice's offset (3.2 to 3.4 mV sigma at its input, 4.6 mV at VDD), with the tap (1 mV) and the divider's ratio (0.09%) adding the rest.
+Slow transistors at 125 C, one of the crossings, gave 1.5381 to 1.5703 V (`--corner ss --at temp=125`). `make crossings CROSSING_BENCHES="resolve trip"` (2026-12-25) ran it at the other three supply and temperature crossings too, where mean minus and plus three sigma lay between 1.5374 and 1.5697 V, and at the passives crossings, where the nominal slice tripped at 1.5541 V (ss_rlow) and 1.5553 V (ff_rhigh). The bench sets VDD itself, so fast and hot at 1.62 V is the ff row above. The trip barely moves with the corner because the divider's ratio and the tap are both set by matched resistors. Most of the spread is the slice's offset (3.2 to 3.4 mV sigma at its input, 4.6 mV at VDD), with the tap (1 mV) and the divider's ratio (0.09%) adding the rest.
 
 ### Lowest converting supply
 
@@ -115,7 +140,7 @@ The supply bench (benches/supply.sp, back end as gates) ramps VDD from 0 to 1.5 
 | ss | 72.1 | 0 | 0 | 17 | 73.8 | 12 | 626 |
 | ff | 71.1 | 0 | 0 | 14 | 74.5 | 13 | 651 |
 
-READY fell with the first word decided below the floor at every corner, and at ss the count of 12 READY-low words after the return is exactly the WAKE count, because the detector read high at the first edge after VDD came back. The CPU times depend on the machine's load: the ss deck took 626 s with one other simulation running beside it and 937 s with six to eight, and tt and ff ran with three to six. Every corner is over the 5 CPU-minutes that the bench was meant to fit, so CI spends about 30 CPU-minutes on it.
+READY fell with the first word decided below the floor at every corner, and at ss the count of 12 READY-low words after the return is exactly the WAKE count, because the detector read high at the first edge after VDD came back. The CPU times depend on the machine's load: the ss deck took 626 s with one other simulation running beside it and 937 s with six to eight, and tt and ff ran with three to six. Every corner is over the 5 CPU-minutes that the bench was meant to fit, so CI runs it at ss alone.
 
 To show that the bench can fail, the tt deck was run once with VOK tied to VDD, as a detector that never trips. READY rose with the word decided at 187.5 ns, in the hold at 1.5 V, and stayed high through the dip: 20 READY-high words came below 1.52 V, one of them wrong, and the post script failed because READY never rose after the step (`ngspice -b` on the tt deck with its slice output renamed and VOK tied to VDD through 1 ohm, 918 s of CPU).
 
@@ -129,13 +154,13 @@ The fast ramp also showed BIASOK rising before the reference carried current, wi
 |---|---|---|---|---|
 | 1.027 V | 1.5565 V | 8.717 us, 1.5689 V | 1.5673 V | 0 |
 
-VOK rose once, at 1.5565 V, within 3 mV of the trip bench's mean, and READY followed a WAKE count later. BIASOK read high between 0.3 and 1.0 V, where the reference cannot yet run, so it did not hold the back end's reset there, and VOK alone kept READY low. The run took 4455 s of CPU (74 minutes).
+VOK rose once, at 1.5565 V, within 3 mV of the trip bench's mean, and READY followed a WAKE count later. BIASOK read high between 0.3 and 1.0 V, where the reference cannot yet run, so it did not hold the back end's reset there, and VOK alone kept READY low. The run took 4455 s of CPU (74 minutes). It ran on the reference before the capacitor that now holds SENSE at VDD on a fast supply edge (note "Detector read high, unbiased, while BIASOK rose early on a fast supply ramp") and has not been run again since.
 
 ### Run time
 
 | Bench | In CI | CPU at its slowest corner |
 |---|---|---|
-| supply | tt, ss, ff | 651 s (ff), 626 s (ss) |
+| supply | ss (tt and ff in the table above, by hand) | 651 s (ff), 626 s (ss), 937 s (ss, loaded) |
 | trip | tt, ss, ff, 10 samples each | 78 s for the ss samples, 201 s for all |
 | ramp_low | ss at 1.52 V | 294 s |
 | supply_ramp | no (make supply-ramp) | 4455 s |

@@ -79,6 +79,11 @@ MODE count of 8 words and keeps converting. The slowest recovery is 7 words, on 
 (`signoff sim signoff/tutrix.toml mode --corner ss`, 2026-12-25), so the count leaves at least 2
 READY-low words after the last wrong one (row mode_margin).
 
+On the -0.5 dBFS sine at 200 MS/s the macro draws 3.81 mW with the preamplifiers on and 1.49 mW in
+bypass, 39% of it, at tt (`signoff sim signoff/tutrix.toml power --corner tt`, 2026-12-25, row
+bypass_power_share). The supply detector's slice keeps its preamplifier on in bypass, and the reference,
+ladder, clock and back end run on, so bypass cannot save more than about two thirds.
+
 Bypass trades precision for power. The latch alone has a larger and less even offset than the slice
 with its preamplifier, and at the top of the range it also has a systematic one.
 
@@ -155,3 +160,10 @@ the table above.
 ![Transfer curve at tt](ramp_tt.png)
 
 ![Wake-up at tt](wake_tt.png)
+
+The drawn slice (39.2 by 43.2 um) is drawn by scripts/layout_png.py from the GDS that `make layout`
+writes (`make layout-png`). The segment is on the left edge, the preamplifier with its input quad and
+interleaved loads in the middle, and the latch with its crossed quad and the post-amplifier on the
+right.
+
+![Drawn slice](slice_layout.png)

@@ -30,6 +30,24 @@ At ff, 125 C and 1.458 V, M1 now has 0.45 V and M21 0.24 V, and the drain of M1 
 
 M27 was a fourfold copy of the old mirror. Kept at 16/1 it became a twofold copy, and BIASOK at ss slipped to 46.5 ns. At 16/0.5 it is four times M5 again with half the gate area, and VP carries 32 um2 of gate against 28 before.
 
+## Crossings
+
+The startup bench also ran at each crossing of "Crossing corners" (section "Reference, reference switch and clock"), with the commands listed there. "Before" is the reference of commit 39423c1, "after" the mended one, and each cell gives both. The switch is unchanged, so refswitch_ohm has one value. The passives crossings "before" ran on a copy of the tree that holds the old reference. These figures predate the SENSE capacitor of the note "Detector read high, unbiased, while BIASOK rose early on a fast supply ramp".
+
+| Where | settle_ns | biasok_ns | settle_after_ok_ns | biasok_glitch | iref_ua | refswitch_ohm | Result |
+|---|---|---|---|---|---|---|---|
+| tt | 65.7, 62.5 | 23.1, 22.1 | 42.6, 40.3 | 0, 0 | 9.92, 9.96 | 39.0 | pass |
+| ss | 78.6, 77.6 | 38.0, 37.3 | 40.6, 40.4 | 0, 0 | 8.32, 8.34 | 46.3 | pass |
+| ff | 56.0, 48.8 | 15.1, 14.0 | 40.9, 34.8 | 0, 0 | 13.97, 13.32 | 32.8 | pass |
+| ss, 125 C | 76.3, 72.3 | 28.1, 26.9 | 48.2, 45.4 | 0, 0 | 9.74, 9.66 | 39.5 | pass |
+| ff, 1.62 V | 349, 53.1 | 20.1, 18.9 | 36.3, 34.2 | 0, 0 | 13.58, 13.09 | 31.5 | failed before (supply ramp), pass after |
+| ff, -40 C | 56.7, 53.4 | 18.2, 17.6 | 38.5, 35.8 | 0, 0 | 10.11, 10.18 | 37.6 | pass |
+| ss, 1.98 V | 70.0, 67.3 | 25.8, 25.0 | 44.1, 42.3 | 0, 0 | 8.42, 8.48 | 52.2 | pass |
+| ss_rlow | 64.5, 63.2 | 32.3, 32.1 | 32.3, 31.1 | 0, 0 | 12.32, 12.35 | 46.4 | pass |
+| ff_rhigh | 67.6, 59.3 | 17.7, 15.8 | 49.9, 43.4 | 0, 0 | 8.96, 8.57 | 32.8 | pass |
+
+The mend raised the power-down leakage of the reference and switch at ff from 204 to 218 nA (pd_leak_na) and the reference's supply power at tt from 61.5 to 62.1 uW (bias_uw).
+
 ## Attempts
 
 Figures are settle_ns, biasok_ns and settle_after_ok_ns of the startup bench, and the DC step at ff, 1.62 V.
