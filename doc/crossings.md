@@ -100,7 +100,7 @@ transistors and high resistors, where the ladder settles slowest after a wake, a
 
 The detector is a sixteenth comparator slice. A res_high_po divider (tutrix_divider) brings VDD down to 12/17 of itself, and the slice compares that with tap 8 (1.1 V) on the same clock as the other fifteen, so VOK falls when VDD drops below about 1.554 V. The divider is 17 equal units of res_high_po_1p41 (12.35 um, 3.1 kohm each) with a 5/0.15 um NMOS at its foot that PDB turns off in power-down. It draws 34 uA at 1.8 V and has 11 kohm at its output, which settles on the slice's input in about 0.8 ns. The slice's segment is shorted to its tap, its BYP pin is PD, so it never enters bypass, and it has its own clock branch from CLKL. Its kickback moves the divider output by about 12 mV at each clock edge but has settled to within 1 mV by the next decision, so the divider carries no capacitor. The back end takes VOK with each thermometer word, drops READY for a word whose bit is low, and clears the WAKE count and wake-done flag on that edge, so READY returns a full count after the supply does.
 
-The detector costs power. With it the power-down current at ff is 17.68 uA (`signoff sim signoff/tutrix.toml pd --corner ff`), against 16.91 uA in the results of commit 40768c4, and in operation the slice's tail and the divider add about 0.24 mW at tt, an estimate that no bench has checked yet.
+The detector costs power. With it the power-down current at ff is 17.68 uA (`signoff sim signoff/tutrix.toml pd --corner ff`), against 16.91 uA in the results of commit 40768c4, and the active power at tt rose from 3.24 mW in those results to 3.81 mW in the clean-clone run of commit 1cef402 (row active_power). That rise holds the detector's tail and divider, about 0.24 mW by estimate, and the other changes made with it (the reference's wider mirror and the drawn slice); no bench separates them.
 
 All runs below were made on 2026-12-25 in the working tree based on commit 39423c1, with the slice from its extracted layout and every other block from its schematic.
 

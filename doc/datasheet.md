@@ -116,22 +116,22 @@ every corner.
 ## Characteristics
 
 <!-- results: written by scripts/results.py -->
-Every figure below comes from one run of `make test` on commit 40768c4 (2026-12-25), whose verdict was SIGNOFF OPEN. "Schematic" marks a figure simulated from the schematic netlists, with no layout extracted yet. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-25), whose verdict was SIGNOFF OPEN. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole ADC on transistors, ramp at typical: codes never seen | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Whole ADC on transistors, ramp: code steps against the ramp's direction | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Extracted slice: delay to resolve 2 mV beyond its own offset, from the clock edge | at most 2.2 | 0.5208 | ns | ss | 0.2654 | 0.5208 | met on the schematic |
-| Extracted slice: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.1218 | mV | ff, sigma of 30 samples | 1.9582 | 2.1218 | met on the schematic |
+| Extracted slice: delay to resolve 2 mV beyond its own offset, from the clock edge | at most 2.2 | 0.8287 | ns | ss | 0.3929 | 0.8287 | met on the schematic |
+| Extracted slice: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.9141 | mV | ff, sigma of 30 samples | 2.6973 | 2.9141 | met on the schematic |
 | Whole ADC on transistors, ramp at every corner: codes never seen | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Whole ADC on transistors, ramp at every corner: worst transition from ideal | at most 0.5 | 0.0694 | LSB | ss | 0.0645 | 0.0694 | met on the schematic |
+| Whole ADC on transistors, ramp at every corner: worst transition from ideal | at most 0.5 | 0.1963 | LSB | ff | 0.1375 | 0.1963 | met on the schematic |
 | Model: share of 1000 offset draws from the extracted spread with every DNL within 0.5 LSB | at least 90 |  | % |  |  |  | not measured |
-| Transistors: READY rise after PD falls | at most 150 | 117.05 | ns | ss | 91.088 | 117.05 | met on the schematic |
+| Transistors: READY rise after PD falls | at most 150 | 121.48 | ns | ss | 95.804 | 121.48 | met on the schematic |
 | Transistors: output words with READY high that differ from the input's code | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
-| Transistors: active power at 200 MS/s, ladder included | at most 5.5 | 3.2447 | mW | tt | 3.2447 | 3.2447 | met on the schematic |
-| Transistors: supply current in power-down with the clock running | at most 20 | 16.912 | uA | ff | 16.912 | 16.912 | met on the schematic |
-| Transistors: reference current settled after PD falls or the supply ramps | at most 100 | 79.483 | ns | ss | 56.035 | 79.483 | met on the schematic |
+| Transistors: active power at 200 MS/s, ladder included | at most 5.5 | 3.811 | mW | tt | 3.811 | 3.811 | met on the schematic |
+| Transistors: supply current in power-down with the clock running | at most 20 | 17.672 | uA | ff | 17.672 | 17.672 | met on the schematic |
+| Transistors: reference current settled after PD falls or the supply ramps | at most 100 | 80.5 | ns | ss | 50.5 | 80.5 | met on the schematic |
 | Model against transistors: worst difference of the 15 transition levels at typical | at most 0.25 |  | LSB |  |  |  | not measured |
 | Back end: failures of the self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
 | Back end: outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
@@ -141,15 +141,29 @@ Every figure below comes from one run of `make test` on commit 40768c4 (2026-12-
 | Model: SNDR for a -0.5 dBFS sine near Nyquist | at least 24 |  | dB |  |  |  | not measured (stretch) |
 | Transistors, BYP high: codes never seen on the typical ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic (stretch) |
 | Schematic: CLKD rising after CLKL falls, the thermometer register's sampling point | at least 0.5, at most 1.5 | 0.6185 | ns | ff | 0.6185 | 1.2012 | met on the schematic |
-| Schematic: BIASOK rising after PD falls | at most 50 | 37.892 | ns | ss | 15.14 | 37.892 | met on the schematic |
-| Schematic: reference current within 2% of final, from BIASOK rising | at most 55 | 42.539 | ns | tt | 40.895 | 42.539 | met on the schematic |
+| Schematic: BIASOK rising after PD falls | at most 50 | 40.708 | ns | ss | 14.914 | 40.708 | met on the schematic |
+| Schematic: reference current within 2% of final, from BIASOK rising | at most 55 | 40.67 | ns | tt | 35.586 | 40.67 | met on the schematic |
 | Schematic: BIASOK still high after a 3 ns PD pulse | at most 0 | 0 | events | tt | 0 | 0 | met on the schematic |
-| Transistors: D and READY stable before the falling CLK edge that captures them | at least 1 | 3.5636 | ns | ss | 3.5636 | 4.2255 | met on the schematic |
-| Transistors: D and READY held after the falling CLK edge that captures them | at least 0.5 | 0.7662 | ns | ff | 0.7662 | 1.4128 | met on the schematic |
-| Transistors, BYP high: worst ladder tap error at DC | at most 3.75 | 3.0407 | mV | tt | 3.0407 | 3.0407 | met on the schematic |
-| Transistors, -0.5 dBFS sine at 93.75 MHz: worst excursion of the middle tap from its ideal level | at most 18.75 | 10.63 | mV | tt | 10.63 | 10.63 | met on the schematic |
-| Transistors: SNDR of 32 words of a -0.5 dBFS sine at 93.75 MHz | at least 24 | 24.197 | dB | tt | 24.197 | 24.197 | met on the schematic (stretch) |
-| Transistors: READY-low words left after the last wrong word that follows a BYP change, both ways | at least 2 | 2 | words | ss | 2 | 6 | met on the schematic |
+| Transistors: D and READY stable before the falling CLK edge that captures them | at least 1 | 3.5102 | ns | ss | 3.5102 | 4.19 | met on the schematic |
+| Transistors: D and READY held after the falling CLK edge that captures them | at least 0.5 | 0.8089 | ns | ff | 0.8089 | 1.4689 | met on the schematic |
+| Transistors, BYP high: worst ladder tap error at DC | at most 3.75 | 2.8754 | mV | tt | 2.8754 | 2.8754 | met on the schematic |
+| Transistors, -0.5 dBFS sine at 93.75 MHz: worst excursion of the middle tap from its ideal level | at most 18.75 | 12.33 | mV | tt | 12.33 | 12.33 | met on the schematic |
+| Transistors: SNDR of 32 words of a -0.5 dBFS sine at 93.75 MHz | at least 24 | 24.135 | dB | tt | 24.135 | 24.135 | met on the schematic (stretch) |
+| Transistors: READY-low words left after the last wrong word that follows a BYP change, both ways | at least 2 | 2 | words | ss | 2 | 2 | met on the schematic |
+| Extracted slice at tap 15: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.3343 | mV | ff, sigma of 30 samples | 2.1958 | 2.3343 | met on the schematic |
+| Transistors: active power with BYP high as a share of the power with the preamplifiers on, 200 MS/s | at most 50 | 39.301 | % | tt | 39.301 | 39.301 | met on the schematic |
+| Transistors: output words with READY high that differ from the input's code, across a BYP round trip | at most 0 | 0 | words | ss | 0 | 0 | met on the schematic |
+| Transistors: worst ladder tap distance from its settled level at the first READY-high word after PD falls | at most 0.1 | 0.0118 | LSB | tt | 0.0112 | 0.0118 | met on the schematic |
+| Supply detector on the extracted slice: trip point, mean and three sigma of fixed-seed mismatch samples, below the supply range | at most 1.62 | 1.5666 | V | tt, 3sigma of 10 samples | 1.5448 | 1.5666 | met on the schematic |
+| Supply detector on the extracted slice: trip point, mean and three sigma of fixed-seed mismatch samples, above the supply of the low-supply ramp | at least 1.52 | 1.5448 | V | ss, 3sigma of 10 samples | 1.5448 | 1.5666 | met on the schematic |
+| Schematic: reference current settled after PD falls or the supply ramps, fast and hot at the lowest supply | at most 100 | 54.5 | ns | ff vdd=1.62 | 54.5 | 54.5 | met on the schematic |
+| Transistors: READY rise after the supply steps from 1.5 V into range with PD low | at most 150 | 72.074 | ns | ss | 72.074 | 72.074 | met on the schematic |
+| Transistors: output words with READY high that differ from the input's code, across supply steps and a dip to 1.3 V | at most 0 | 0 | words | ss | 0 | 0 | met on the schematic |
+| Transistors: output words with READY high decided while VDD is below 1.52 V, the detector's lowest trip | at most 0 | 0 | words | ss | 0 | 0 | met on the schematic |
+| Transistors: READY-low words after VDD returns from a dip, at least the WAKE count | at least 12 | 12 | words | ss | 12 | 12 | met on the schematic |
+| Transistors at 1.52 V, the detector's lowest trip: codes never seen on a coarse ramp | at most 0 | 0 | codes | ss vdd=1.52 | 0 | 0 | met on the schematic |
+| Transistors at 1.52 V, the detector's lowest trip: code steps against a coarse ramp's direction | at most 0 | 0 | steps | ss vdd=1.52 | 0 | 0 | met on the schematic |
+| Schematic: BIASOK high while the reference carries less than half its current, VDD ramping from 0 to 1.5 V in 50 ns with PD low | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 <!-- end of results -->
 
 ## Curves
