@@ -140,7 +140,7 @@ The supply bench (benches/supply.sp, back end as gates) ramps VDD from 0 to 1.5 
 | ss | 72.1 | 0 | 0 | 17 | 73.8 | 12 | 626 |
 | ff | 71.1 | 0 | 0 | 14 | 74.5 | 13 | 651 |
 
-READY fell with the first word decided below the floor at every corner, and at ss the count of 12 READY-low words after the return is exactly the WAKE count, because the detector read high at the first edge after VDD came back. The CPU times depend on the machine's load: the ss deck took 626 s with one other simulation running beside it and 937 s with six to eight, and tt and ff ran with three to six. Every corner is over the 5 CPU-minutes that the bench was meant to fit, so CI runs it at ss alone.
+These runs came before the capacitor that now holds SENSE at VDD on a fast supply edge; since then the bench has run at ss alone (72.1 ns, 0, 0, 17, 73.8 ns and 12 words, the same figures, in the clean-clone run of commit 1cef402), and tt and ff have not been run again. READY fell with the first word decided below the floor at every corner, and at ss the count of 12 READY-low words after the return is exactly the WAKE count, because the detector read high at the first edge after VDD came back. The CPU times depend on the machine's load: the ss deck took 626 s with one other simulation running beside it and 937 s with six to eight, and tt and ff ran with three to six. Every corner is over the 5 CPU-minutes that the bench was meant to fit, so CI runs it at ss alone.
 
 To show that the bench can fail, the tt deck was run once with VOK tied to VDD, as a detector that never trips. READY rose with the word decided at 187.5 ns, in the hold at 1.5 V, and stayed high through the dip: 20 READY-high words came below 1.52 V, one of them wrong, and the post script failed because READY never rose after the step (`ngspice -b` on the tt deck with its slice output renamed and VOK tied to VDD through 1 ohm, 918 s of CPU).
 
