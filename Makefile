@@ -8,14 +8,10 @@ HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_0
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists schematics backend ramp-tt test pytest signoff clean bench-times datasheet-slice crossings
-all: netlists backend cosim layout
+.PHONY: all netlists backend ramp-tt test pytest signoff clean bench-times datasheet-slice crossings
+all: netlists backend cosim layout model
 
 netlists: $(NETLISTS)
-
-# leaf schematics, typed out by the scripts beside them
-schematics:
-	cd xschem && $(PYTHON) slice_cells.py && $(PYTHON) bias_cells.py && $(PYTHON) detector_cells.py
 
 # xschem exits non-zero on some good runs, so the netlist itself is checked
 build/xschem/%.spice: xschem/%.sch
@@ -65,6 +61,19 @@ build/backend/tutrix_backend.vvp: rtl/tutrix_backend.sv
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# real-number model around the back-end RTL, in Verilator
+MODEL_SOURCES := model/tutrix_model.sv model/tutrix_model_bench.sv rtl/tutrix_backend.sv
+
+.PHONY: model
+model: build/model/tutrix_model_bench
+
+# the delays of the model's clocks and decisions are set at run time from the block runs
+build/model/tutrix_model_bench: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	verilator --binary -j 2 -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY --top-module tutrix_model_bench \
+		--Mdir build/model/obj -o ../tutrix_model_bench $(MODEL_SOURCES) >build/model/verilator.log 2>&1 \
+		|| { tail -20 build/model/verilator.log; exit 1; }
 
 # Runs outside CI. Each prints what signoff sim printed, failures too, and leaves its runs under build/.
 
@@ -133,3 +142,69 @@ supply-ramp: all
 
 ramp-low-sweep: all
 	signoff sim signoff/tutrix.toml ramp_low --corner ss --at vdd=$(LOW_SUPPLIES) -j 2 --out build/ramp_low_sweep
+
+# back end through the stock OpenROAD flow into build/flow, and its reset test in Icarus
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: flow-bench reset-test
+flow-bench:
+	env PYTHONPATH=python $(PYTHON) -m tutrix.flow
+
+# The RTL reads an unknown select as false, so the test also runs on the gate netlist, whose kit
+# cells pass unknowns on. The figure counts the unknown output bits of both runs.
+reset-test: build/reset/rtl.vvp build/reset/gates.vvp
+	@for view in rtl gates; do \
+	  vvp -n build/reset/$$view.vvp >build/reset/$$view.log || { cat build/reset/$$view.log; exit 1; }; \
+	  grep -v -e ' = ' -e 'finish called' build/reset/$$view.log | sed "s/^/$$view: /"; \
+	done
+	@awk '/^unknown_outputs = [0-9]+$$/ { runs++; unknown += $$3 } \
+	  END { if (runs != 2) { print "reset-test: a run printed no figure"; exit 1 } \
+	        print "unknown_outputs = " unknown }' build/reset/rtl.log build/reset/gates.log
+
+build/reset/rtl.vvp: tb/reset_test.sv rtl/tutrix_backend.sv
+	@mkdir -p build/reset
+	iverilog -g2012 -o $@ $^
+
+build/reset/gates.vvp: tb/reset_test.sv build/backend/tutrix_backend.v
+	@mkdir -p build/reset
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ $^ $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v
+
+# analog datasheet figures that no row holds: preamplifier noise, the reference's loop gain
+# (also at ff 1.62 V and ss 1.98 V) and start-up, power-down current and kickback at VIN;
+# each into build/datasheet/BENCH.txt, the start-up record into startup_wave_tt.txt
+.PHONY: datasheet-analog
+datasheet-analog: all
+	@mkdir -p build/datasheet
+	-signoff sim $(DATASHEET) preamp_noise --corner tt,ss,ff -j 2 --out build/datasheet/preamp_noise \
+	  2>&1 | tee build/datasheet/preamp_noise.txt
+	-( signoff sim $(DATASHEET) bias_loop --corner tt,ss,ff -j 2 --out build/datasheet/bias_loop; \
+	   signoff sim $(DATASHEET) bias_loop --corner ff --at vdd=1.62 --out build/datasheet/bias_loop_ff_low; \
+	   signoff sim $(DATASHEET) bias_loop --corner ss --at vdd=1.98 --out build/datasheet/bias_loop_ss_high \
+	 ) 2>&1 | tee build/datasheet/bias_loop.txt
+	-signoff sim signoff/tutrix.toml startup --corner tt,ss,ff -j 2 --out build/datasheet/startup \
+	  2>&1 | tee build/datasheet/startup.txt
+	-signoff sim $(DATASHEET) startup_wave --corner tt --out build/datasheet/startup_wave \
+	  2>&1 | tee build/datasheet/startup_wave.txt
+	cp build/datasheet/startup_wave/spec/startup_wave/tt/startup_wave.txt build/datasheet/startup_wave_tt.txt
+	-signoff sim signoff/tutrix.toml pd --corner tt,ss,ff -j 2 --out build/datasheet/pd \
+	  2>&1 | tee build/datasheet/pd.txt
+	-signoff sim $(DATASHEET) vin_kickback --corner tt --out build/datasheet/vin_kickback \
+	  2>&1 | tee build/datasheet/vin_kickback.txt
+
+# self-checking bench of the back end inside the real-number model, in Verilator; the run's
+# figure counts failed checks, and a run that stops early prints none
+LOGIC_SOURCES := model/tutrix_model.sv rtl/tutrix_backend.sv tb/tutrix_logic_bench.sv
+
+.PHONY: logic-bench logic-bench-build
+logic-bench-build: build/logic/tutrix_logic_bench
+
+build/logic/tutrix_logic_bench: $(LOGIC_SOURCES)
+	@mkdir -p build/logic
+	verilator --binary -j 2 -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY --top-module tutrix_logic_bench \
+		--Mdir build/logic/obj -o ../tutrix_logic_bench $(LOGIC_SOURCES) >build/logic/verilator.log 2>&1 \
+		|| { tail -20 build/logic/verilator.log; exit 1; }
+
+logic-bench: build/logic/tutrix_logic_bench
+	@build/logic/tutrix_logic_bench +verilator+quiet >build/logic/run.log 2>&1 || { cat build/logic/run.log; exit 1; }
+	@grep -v 'Verilog \$$finish' build/logic/run.log
+	@grep -q '^failures = [0-9][0-9]*$$' build/logic/run.log || { echo "logic-bench: the run printed no figure"; exit 1; }

@@ -4,7 +4,7 @@ Design review
 The plan was read against the specification's rows before any circuit was drawn, in two rounds. Each
 finding below is a concrete failing case worked by hand through the plan. The fix is what the plan and
 the circuits now do, and the last column names the bench, test or run that shows it. Where that
-bench or test is not built yet, the entry says so and the item stands in ``signoff/pending``.
+bench or test was not built when the finding was made, the entry names the one that covers it now.
 
 First round
 -----------
@@ -31,7 +31,8 @@ First round
        derate), so a 7 to 8 step reads 15 for a word.
      - breaks flow_setup
      - Every back-end flip-flop runs on the rising edge of CLKD, so the encoder has a full cycle.
-     - pending: the flow and its slack rows are not built yet
+     - ``flow`` bench (stock OpenROAD flow, slow and fast Liberty with 5% derate), rows
+       ``flow_setup`` and ``flow_hold``
    * - R3
      - A decision that takes the full 2.2 ns reaches a register sampling at 2.5 ns with 0.3 ns to go.
      - breaks flow_setup, costs SNDR
@@ -45,7 +46,8 @@ First round
      - READY high with codes invalid
      - A wake-done flag, set once by the WAKE count and cleared only by reset. READY is wake-done and
        mode-done.
-     - pending: the logic bench is not built yet; the ``wake`` bench toggles BYP after wake-up only
+     - ``logic`` bench, case byp_during_wake (BYP rises 3 and falls 8 cycles after the reset is
+       released), row ``logic_bench``
    * - R5
      - With one comparator still wrong at a mid-code input, majority correction hides the bubble, so
        a wake bench reading D alone passes.
@@ -97,7 +99,7 @@ Second round
      - The case held: tap 8 moved 113 mV and 32 words gave 20.8 dB. Each tap now carries 1 pF of MIM,
        which holds tap 8 within 11 mV.
      - ``power`` bench drives the sine on transistors, held by the project's rows ``tap_kickback``
-       and ``sine_sndr_transistors`` (stretch); the model's tap coupling is pending with the model
+       and ``sine_sndr_transistors`` (stretch); the model holds the taps' coupling to VIN (M1)
    * - S2
      - The macro has no output clock, and D changes 3.6 to 6 ns after the rising CLK edge, so a user
        capturing on the rising edge can take a half-changed word.
@@ -110,7 +112,7 @@ Second round
        still below the converter's range.
      - READY high with codes invalid
      - A supply-level detector in the back end's reset.
-     - pending: the detector and a slow-ramp case are not built yet
+     - the supply detector and the ``supply`` and ``ramp_low`` benches (D1 to D3 below)
    * - S4
      - BIASOK can rise early while the reference is still settling, and a PD pulse of a few ns may
        not clear BIASOK before VBN restarts from ground.
@@ -286,3 +288,55 @@ The converter that landed was read against its own benches, the plan and the kit
        a 5 ns PD pulse and saves only what it measures, the fixture uses KLU, and the offset search
        takes fewer and shorter steps.
      - CPU table and clean-clone CI time in the README
+
+Model, logic bench and flow
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A tap of its own first-order high-pass from VIN cannot give the AC response of the 15 slices
+       on their ladder, since the middle taps lag VIN (tap 8 at 93.75 MHz: 0.048 - j0.005).
+     - the model would misplace the kickback near Nyquist
+     - The model holds the ladder as an RC line with a coupling capacitance to VIN at every tap,
+       fitted to the fifteen responses in each mode (note "Model: the taps' response to VIN is not
+       one pole a tap").
+     - ``model`` bench, which fails if the fit is worse than 15% and prints the model's tap 8
+       excursion beside the ``power`` bench's
+   * - M2
+     - Eight mismatched slices a sample give a noisy spread: the two samples at tt measured 1.30 and
+       2.72 mV against the 30-sample offset bench's 2.3 to 2.9 mV.
+     - the yield of one sample can read high
+     - None in the bench. The yield row needs 90% and the samples give 100% with a worst DNL median
+       of 0.09 to 0.20 LSB, so the spread would have to grow about threefold to matter.
+     - ``model`` bench prints spread_mv beside dnl_yield_pct; ``offset`` bench holds the spread with
+       30 samples
+   * - M3
+     - VOK reaches the WAKE count through three gates after an input delay of 4.2 ns, and misses
+       setup by 0.24 ns at the slow corner with an ideal clock.
+     - flow_setup met only through the clock tree's delay
+     - None yet. The routed block meets setup by 32 ps because the tree delays the capturing edge by
+       0.57 ns. Registering VOK with T would free the path, at the cost of one word of READY latency
+       on a dip.
+     - ``flow`` bench, row ``flow_setup``
+   * - M4
+     - With a three-input majority and an OR encoder, a wrong 1 two taps above the input reads as
+       one code high, and two adjacent wrong bits away from the input read far off.
+     - none for the comparators' offsets, which are far below 1 LSB
+     - None. The logic bench checks exact correction where the majority can correct (a 0 two or
+       more taps below the input, a 1 three or more above) and a code within one when the two
+       comparators nearest the input decide any way.
+     - ``logic`` bench, cases single_bubbles and double_bubbles
+   * - M5
+     - Entering bypass pulls the VIN pin 32.7 mV (0.87 LSB) from its 100 ohm source for one cycle,
+       and it is still 13.6 mV off at the next edge.
+     - wrong words just after BYP rises
+     - None needed. Those words fall inside the MODE count, so READY is low for them.
+     - ``mode`` bench (row ``mode_valid``); kickback run in the datasheet

@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from tutrix import ramp, wake  # noqa: E402
+from tutrix import measure, model, ramp, supply, wake  # noqa: E402
+from tutrix.records import read_columns  # noqa: E402
 
 DOC = Path(__file__).resolve().parents[1] / "doc"
 
@@ -53,9 +54,87 @@ def wakeup(run, corner="tt"):
     figure.savefig(DOC / "wake_tt.png")
 
 
+def supply_steps(run, corner="ss"):
+    columns = supply.read_supply(run / "supply" / corner / "supply.dat")
+    time = columns["time"] * 1e9
+    figure, axes = plt.subplots(3, 1, figsize=(5.5, 4.2), dpi=90, sharex=True)
+    axes[0].plot(time, columns["supply"], color="C1")
+    axes[0].axhline(1.558, color="0.6", linestyle="--", linewidth=0.8)
+    axes[0].set_ylabel("VDD (V)")
+    axes[1].plot(time, columns["ready"], color="C0")
+    axes[1].set_ylabel("READY (V)")
+    code = sum((columns[f"d{bit}"] > columns["supply"] / 2).astype(int) << bit for bit in range(4))
+    axes[2].plot(time, code, color="C2")
+    axes[2].set_ylabel("D")
+    axes[2].set_xlabel("time (ns)")
+    axes[0].set_title(f"Supply steps and a dip, transistors at {corner}")
+    figure.tight_layout()
+    figure.savefig(DOC / f"supply_{corner}.png")
+
+
+def model_corners(run):
+    """Nominal model runs by corner, with the figures each printed."""
+    found = {}
+    for folder in sorted((run / "model").iterdir()):
+        if "_sample_" not in folder.name and (folder / "nominal.dat").exists():
+            found[folder.name] = dict(line.split(" = ") for line in (folder / "command.log").read_text().splitlines()
+                                      if " = " in line)
+    return found
+
+
+def linearity(run):
+    """DNL and INL of the model at the corner with the worst DNL of its systematic offsets, with the
+    spread of the 1000 mismatch draws of that corner's first sample."""
+    corners = model_corners(run)
+    corner = max(corners, key=lambda name: float(corners[name]["dnl_worst_lsb"]))
+    nominal = model.read_draws(run / "model" / corner / "nominal.dat", 1)[0]
+    draws = model.read_draws(run / "model" / f"{corner}_sample_1" / "yield.dat", model.DRAWS)
+    dnl = np.array([measure.dnl(draws[draw], model.blocks.LSB) for draw in range(model.DRAWS)])
+    inl = np.array([measure.inl(draws[draw], 0.8, model.blocks.LSB) for draw in range(model.DRAWS)])
+    figure, axes = plt.subplots(2, 1, figsize=(5.5, 4.2), dpi=90, sharex=False)
+    for axis, values, center, label, codes in (
+            (axes[0], dnl, measure.dnl(nominal, model.blocks.LSB), "DNL (LSB)", np.arange(1, 15)),
+            (axes[1], inl, measure.inl(nominal, 0.8, model.blocks.LSB), "INL (LSB)", np.arange(1, 16))):
+        low, high = np.nanpercentile(values, [0.5, 99.5], axis=0)
+        axis.fill_between(codes, low, high, step="mid", color="C0", alpha=0.25, label="99% of 1000 draws")
+        axis.step(codes, center, where="mid", color="C0", label="systematic offsets")
+        axis.axhline(0.5, color="0.6", linestyle="--", linewidth=0.8)
+        axis.axhline(-0.5, color="0.6", linestyle="--", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].set_xlabel("code")
+    axes[1].set_xlabel("transition")
+    axes[0].legend(loc="upper right", fontsize=7)
+    axes[0].set_title(f"Model at {corner}, slow ramp")
+    figure.tight_layout()
+    figure.savefig(DOC / "model_linearity.png")
+    return corner
+
+
+def spectrum(run, corner="tt"):
+    words = read_columns(run / "model" / corner / "long.dat", ("time", "vin", "code"), min_rows=model.LONG_WORDS)
+    codes = words["code"][-model.LONG_WORDS:]
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    power_db = 10 * np.log10(power / power.max() + 1e-12)
+    frequency = np.arange(power.size) / model.LONG_WORDS * 200
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=90)
+    axis.plot(frequency[1:], power_db[1:], color="C0", linewidth=0.8)
+    axis.set_ylim(-90, 5)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("dB to the signal")
+    axis.set_title(f"Model at {corner}: {model.LONG_HZ / 1e6:.2f} MHz at -0.5 dBFS, "
+                   f"{model.LONG_WORDS} words, SNDR {measure.sndr_db(codes):.1f} dB")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "model_spectrum.png")
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: plots.py RUN_FOLDER")
     folder = Path(sys.argv[1])
     transfer(folder)
     wakeup(folder)
+    supply_steps(folder)
+    print("model linearity at", linearity(folder))
+    spectrum(folder)

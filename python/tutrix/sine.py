@@ -32,10 +32,10 @@ def window_codes(columns, vdd, window):
     return measure.sample_words(time, [columns[f"d{bit}"] for bit in range(4)], captures, vdd)
 
 
-def sine_figures(columns, vdd):
+def sine_figures(columns, vdd, span=WINDOW):
     time = columns["time"]
-    codes = window_codes(columns, vdd, WINDOW)
-    window = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    codes = window_codes(columns, vdd, span)
+    window = (time >= span[0]) & (time <= span[1])
     tap = columns["tap8"][window]
     return [
         ("sine_sndr_db", measure.sndr_db(codes, window="rect")),

@@ -92,13 +92,11 @@ def circuit(folder, taps, steps, bypass=False):
     return lines
 
 
-def search_control(taps, vdd):
+def search_control(taps, vdd, sample=FIRST_EDGE + 0.45 * PERIOD, stop=FIRST_EDGE + 0.5 * PERIOD):
     """Bisection on every slice's level at once, one clock cycle a step, in one ngspice process.
 
     The bracket is kept as integer codes in shell variables: vectors go with the plot that destroy
     removes, and a variable holds a number to six digits only."""
-    sample = FIRST_EDGE + 0.45 * PERIOD
-    stop = FIRST_EDGE + 0.5 * PERIOD
     unit = 2 * SEARCH_SPAN / 2 ** SEARCH_STEPS
     lines = ["op"]
     for tap in taps:
@@ -207,9 +205,11 @@ def folder():
 
 
 def main(body):
+    from tutrix.measure import MeasurementError
+    from tutrix.records import RecordError
     try:
         body()
-    except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, MeasurementError, RecordError, subprocess.TimeoutExpired, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -10,7 +10,9 @@ side in the schematic (M1 and M4 take INP, M2 and M3 take INN), and the drawn sl
 common-centroid quad, so their cross-coupling for offset compensation is the layout's. A sixteenth slice
 compares a divided-down VDD with tap 8 and tells the back end whether the supply is in range. A
 SystemVerilog back end registers the thermometer word, removes bubbles, encodes it and raises READY
-once the converter has woken and while the supply is good.
+once the converter has woken and while the supply is good. A real-number SystemVerilog model wraps the
+back end's RTL in Verilator and takes its offsets, delays, tap coupling, wake-up time and power from
+block simulations at each corner; it gives the mismatch yield and the near-Nyquist SNDR.
 
 ```
  VREFP ─[refswitch]─┬─ seg16 ─ tap15 ─ ... ─ tap8 ─ ... ─ tap1 ─ seg1 ─ VREFN
@@ -105,10 +107,15 @@ After a fresh clone, on a machine with the tools listed in .ci/run:
 | `make datasheet-slice` | the latch's input devices at the decision at each corner, and the slices' offsets with the preamplifiers bypassed (characterize/datasheet.toml) |
 | `make supply-ramp`, `make ramp-low-sweep` | the 10 us supply ramp on the detector, reference and back end, and the coarse ramp at falling supplies at ss (doc/crossings.md) |
 | `make bench-times` | every bench at each corner its rows use, one at a time, with its CPU time (the table below) |
+| `make flow-bench` | takes the back end through the stock OpenROAD flow into build/flow and prints its route violations and worst slack at the slow and fast corners (doc/flow.md) |
+| `make reset-test` | runs the back end's reset test in Icarus on its RTL and its gate netlist and prints the count of unknown output bits |
+| `make model` | builds the real-number model and its bench driver in Verilator (build/model/) |
+| `make logic-bench` | builds and runs the self-checking Verilator bench of the back end inside the model and prints its failures |
+| `make datasheet-analog` | the comparator's noise estimate, the reference's loop gain and start-up, power-down current at each corner and the kickback at VIN (characterize/datasheet.toml) |
 
 .ci/run installs what the build uses and calls `make test`. The runs behind `make crossings`,
-`make datasheet-slice`, `make supply-ramp` and `make bench-times` are too long for CI; their results are
-recorded in doc/ with the command and date that made them.
+`make datasheet-slice`, `make datasheet-analog`, `make supply-ramp` and `make bench-times` are too long
+for CI; their results are recorded in doc/ with the command and date that made them.
 
 ## Run time
 
@@ -158,12 +165,15 @@ logic benches and the flow.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics, typed out by the scripts beside them |
+| xschem/ | leaf cells, drawn by hand as xschem schematics |
 | layout/ | the slice's Magic Tcl script |
 | spice/ | upper levels: slice, core, macro, and the back end's RTL wrapped for ngspice |
-| rtl/, flow/ | back end in SystemVerilog and its Yosys script |
+| rtl/ | back end in SystemVerilog |
+| flow/ | the back end's Yosys script for the benches' gate netlist, and its stock OpenROAD flow configuration and SDC |
+| model/ | real-number model of the converter around the back-end RTL, and the driver of its bench |
+| tb/ | the back end's self-checking bench inside the model, and its Icarus reset test |
 | benches/ | ngspice decks of the benches |
-| python/tutrix/ | measurement code and the slice and detector searches, with tests in tests/ |
+| python/tutrix/ | measurement code, the slice and detector searches, the model's block runs and the flow's runner, with tests in tests/ |
 | scripts/ | gate netlist to SPICE, layout picture, datasheet plots and tables, bench CPU times |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | characterize/ | configurations for the datasheet and crossing runs outside CI |

@@ -5,6 +5,9 @@ converter: fifteen comparators decide together on every rising CLK edge, and a s
 their thermometer word into binary. The comparators can run with or without their preamplifiers (BYP),
 and the whole macro powers down with PD and wakes without help from the system.
 
+The macro holds no feedback amplifier: the preamplifiers are open-loop, resistively loaded pairs,
+and the only loop is the reference's beta multiplier, whose loop gain is given below.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -17,6 +20,23 @@ and the whole macro powers down with PD and wakes without help from the system.
 | BYP | input | preamplifier bypass, active high, asynchronous |
 | D[3:0] | output | code, binary, captured by the user on the falling CLK edge |
 | READY | output | high when the D word beside it is valid |
+
+## Timing
+
+The comparators decide on the rising CLK edge n. CLKD, the back end's clock, is CLK inverted and
+delayed by 0.5 to 1.5 ns, so its next rising edge registers the thermometer word about 3.3 ns after
+edge n, and the one after that puts the word on D with READY. The user captures D and READY on the
+falling CLK edge that follows edge n + 2. The setup and hold of D and READY about that edge are the
+rows output_setup and output_hold in the table of characteristics, at every corner.
+
+```
+CLK    ___/‾‾‾‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾\_____/‾‾‾
+          n           n+1         n+2         n+3
+CLKD   ‾‾‾‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾\_____/‾‾‾‾‾\_
+                  ^ thermometer of word n registered
+D,READY========================X== word n =X==================
+                                        ^ word n captured
+```
 
 ## Operation
 
@@ -112,6 +132,93 @@ device's drain-source voltage and saturation voltage when the outputs have split
 
 The devices are saturated only while the tail turns on, and linear from well before the decision at
 every corner.
+
+## Reference
+
+The reference is a beta multiplier with a start-up kick, a cascoded PMOS mirror and a current
+detector that raises BIASOK. After PD falls the kick drives the current well past its final value
+until BIASOK rises, and the current then settles within 2%. A beta multiplier is a positive-feedback
+loop, so its small-signal loop gain at the operating point must stay below one. We break the loop at
+the gate of M1 for AC only (1 GH to VP for the operating point, 1 F to the AC source) in a copy of the
+cell, and read the gain back at VP.
+
+| Corner | BIASOK after PD falls (ns) | settled within 2% after BIASOK (ns) | settled after PD falls (ns) | reference current (uA) | loop gain at 1 kHz |
+|---|---|---|---|---|---|
+| tt | 23.8 | 40.7 | 64.5 | 9.96 | 0.575 |
+| ss | 40.7 | 39.8 | 80.5 | 8.34 | 0.529 |
+| ff | 14.9 | 35.6 | 50.5 | 13.32 | 0.623 |
+
+The loop gain is 0.622 at ff with a 1.62 V supply and 0.529 at ss with 1.98 V, and it only falls with
+frequency. These are schematic runs of 2026-12-25: the start-up figures from `signoff sim
+signoff/tutrix.toml startup --corner tt,ss,ff` and the loop gain from `signoff sim
+characterize/datasheet.toml bias_loop --corner tt,ss,ff` and the same bench with `--corner ff --at
+vdd=1.62` and `--corner ss --at vdd=1.98`. `make datasheet-analog` runs all of them.
+
+## Other analog figures
+
+These figures are held by no row. Each names its run, all of 2026-12-25, and comes from the extracted
+slice unless it says schematic.
+
+**Power-down current.** With PD high and the clock running the macro draws 0.051 uA at tt, 0.028 uA
+at ss and 17.67 uA at ff, nearly all from VDD and, at ff, leakage at 125 C (`signoff sim
+signoff/tutrix.toml pd --corner tt,ss,ff`).
+
+**Kickback at VIN.** With VIN's source a quarter LSB above tap 8 behind 100 ohm, the pin moves
+away from its source by up to 11.8 mV (0.32 LSB) with the preamplifiers on and 16.4 mV (0.44 LSB) in
+bypass, at tt. With the preamplifiers on the pin dips about 0.3 ns after each rising CLK edge. In
+bypass the peaks come about 0.5 ns after each falling edge, as the latches reset, and reach the pin
+through the bypass gates. Before every sampling edge the pin is back within 0.13 mV of its source.
+Entering bypass pulls the pin 32.7 mV for one cycle, which falls inside the MODE count with READY low.
+Leaving bypass and the ss and ff corners were not run (`signoff sim characterize/datasheet.toml
+vin_kickback --corner tt`).
+
+**Comparator noise.** ngspice has no periodic noise analysis and its devices are silent in
+transient, so the noise is an estimate of the preamplifier's share from .noise: the preamplifier
+schematic with the latch in reset as its load and VBN from the reference, output noise integrated
+from 1 kHz to 200 MHz (the noise bandwidth of the 2.5 ns evaluation phase) and divided by the gain.
+The latch's own noise is not included.
+
+| Corner | input-referred noise at 0.8, 1.1 and 1.4 V common mode (uV rms) |
+|---|---|
+| tt | 142, 139, 138 |
+| ss | 119, 117, 116 |
+| ff | 170, 167, 167 |
+
+Even integrated to 10 GHz it stays under 470 uV, 5% of a quarter LSB. The poly load resistors give 6
+to 8% of the output noise power (`signoff sim characterize/datasheet.toml preamp_noise --corner
+tt,ss,ff`, schematic).
+
+**Bypass.** The bypass power and its share, and the bypassed offsets, are in the Bypass section
+above (power bench and `make datasheet-slice`).
+
+## Model
+
+The real-number model (model/tutrix_model.sv) wraps the back end's own RTL and runs in Verilator.
+Each of its 15 comparators sees VIN through a first-order preamplifier pole, compares it with its
+tap plus its own offset on the rising latch clock, and drives its T bit one decision delay later, a
+delay that grows as ln(2 mV / overdrive) below 2 mV. The back end registers T on CLKD as on the chip.
+The ladder is an RC line whose taps VIN drives through the input pairs' gate capacitance, a 16th
+comparator against tap 8 gives the supply bit, BIASOK follows PD after the reference's delay, and the
+power follows the mode.
+
+The model bench takes every parameter from block runs at the same corner and sample. The 15 extracted
+slices on their ladder with mismatch off give the systematic offsets (a bisection on all 15 at once)
+and, from an AC run, the taps' response to VIN, to which the bench fits the RC line. One slice at
+tap 8 gives the decision delays at 20 and 2 mV and its supply current, with the preamplifier on and
+bypassed. The schematic preamplifier with the latch as its load gives gain and bandwidth, and the
+clock block and reference give the CLKD delay and the BIASOK time. In a mismatch sample, 4 slices at
+tap 1 and 4 at tap 15 give the spread, and 1000 offset draws of systematic offset plus a normal draw
+of that spread each run a slow ramp through the model. The agreement bench runs the same block
+runs at tt, then a staircase through every transition, 3.5 mV a word, on the model and on the whole
+converter on transistors (row model_agreement). A transition is resolved to one word on both, so a
+difference under 0.09 LSB reads as zero.
+
+<!-- model: written by scripts/results.py -->
+<!-- end of model -->
+
+The model lacks the latch's kickback into VIN and the taps through the clock, the back end's power,
+and the 100 ohm source's drop. Its SNDR beside the ideal quantizer's shows what the comparators and
+the taps' motion cost near Nyquist, and beside the transistors' what the model leaves out.
 
 ## Characteristics
 
