@@ -311,11 +311,12 @@ Model, logic bench and flow
      - ``model`` bench, which fails if the fit is worse than 15% and prints the model's tap 8
        excursion beside the ``power`` bench's
    * - M2
-     - Eight mismatched slices a sample give a noisy spread: the two samples at tt measured 1.30 and
-       2.72 mV against the 30-sample offset bench's 2.3 to 2.9 mV.
+     - Eight mismatched slices a sample give a noisy spread: the two samples measured 1.7 and 3.0 mV
+       at every corner in the clean-clone run of commit 2cef862, against the 30-sample offset
+       bench's 2.2 to 2.9 mV in the same run.
      - the yield of one sample can read high
-     - None in the bench. The yield row needs 90% and the samples give 100% with a worst DNL median
-       of 0.09 to 0.20 LSB, so the spread would have to grow about threefold to matter.
+     - None in the bench. The yield row needs 90% and the samples give 100% with a median worst DNL
+       of 0.12 and 0.23 LSB in that run, so the spread would have to grow about threefold to matter.
      - ``model`` bench prints spread_mv beside dnl_yield_pct; ``offset`` bench holds the spread with
        30 samples
    * - M3

@@ -64,7 +64,7 @@ def supply_steps(run, corner="ss"):
     axes[1].plot(time, columns["ready"], color="C0")
     axes[1].set_ylabel("READY (V)")
     code = sum((columns[f"d{bit}"] > columns["supply"] / 2).astype(int) << bit for bit in range(4))
-    axes[2].plot(time, code, color="C2")
+    axes[2].plot(time, np.where(columns["supply"] > 1.0, code, np.nan), color="C2")
     axes[2].set_ylabel("D")
     axes[2].set_xlabel("time (ns)")
     axes[0].set_title(f"Supply steps and a dip, transistors at {corner}")
@@ -72,21 +72,23 @@ def supply_steps(run, corner="ss"):
     figure.savefig(DOC / f"supply_{corner}.png")
 
 
-def model_corners(run):
-    """Nominal model runs by corner, with the figures each printed."""
-    found = {}
-    for folder in sorted((run / "model").iterdir()):
-        if "_sample_" not in folder.name and (folder / "nominal.dat").exists():
-            found[folder.name] = dict(line.split(" = ") for line in (folder / "command.log").read_text().splitlines()
-                                      if " = " in line)
-    return found
+def printed(folder):
+    return dict(line.split(" = ") for line in (folder / "command.log").read_text().splitlines() if " = " in line)
+
+
+def worst_model_corner(run):
+    """The corner whose mismatch draws give the largest median of the worst DNL, over both samples."""
+    medians = {}
+    for corner in ("tt", "ss", "ff"):
+        samples = [printed(run / "model" / f"{corner}_sample_{index}") for index in (1, 2)]
+        medians[corner] = np.mean([float(sample["dnl_median_lsb"]) for sample in samples])
+    return max(medians, key=medians.get)
 
 
 def linearity(run):
-    """DNL and INL of the model at the corner with the worst DNL of its systematic offsets, with the
-    spread of the 1000 mismatch draws of that corner's first sample."""
-    corners = model_corners(run)
-    corner = max(corners, key=lambda name: float(corners[name]["dnl_worst_lsb"]))
+    """DNL and INL of the model at its worst corner, with the spread of the 1000 mismatch draws of
+    that corner's first sample."""
+    corner = worst_model_corner(run)
     nominal = model.read_draws(run / "model" / corner / "nominal.dat", 1)[0]
     draws = model.read_draws(run / "model" / f"{corner}_sample_1" / "yield.dat", model.DRAWS)
     dnl = np.array([measure.dnl(draws[draw], model.blocks.LSB) for draw in range(model.DRAWS)])
@@ -122,8 +124,8 @@ def spectrum(run, corner="tt"):
     axis.set_ylim(-90, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("dB to the signal")
-    axis.set_title(f"Model at {corner}: {model.LONG_HZ / 1e6:.2f} MHz at -0.5 dBFS, "
-                   f"{model.LONG_WORDS} words, SNDR {measure.sndr_db(codes):.1f} dB")
+    axis.set_title(f"Model, {corner}: {model.LONG_HZ / 1e6:.2f} MHz, -0.5 dBFS, "
+                   f"SNDR {measure.sndr_db(codes):.1f} dB")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(DOC / "model_spectrum.png")

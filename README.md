@@ -31,7 +31,7 @@ doc/design_review.rst and doc/failures/.
 ## Results
 
 <!-- results: written by scripts/results.py -->
-Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-25), whose verdict was SIGNOFF OPEN. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from one run of `make test` on commit 2cef862 (2026-12-25), whose verdict was SIGNOFF PASS. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -41,19 +41,19 @@ Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-
 | Extracted slice: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.9141 | mV | ff, sigma of 30 samples | 2.6973 | 2.9141 | met on the schematic |
 | Whole ADC on transistors, ramp at every corner: codes never seen | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Whole ADC on transistors, ramp at every corner: worst transition from ideal | at most 0.5 | 0.1963 | LSB | ff | 0.1375 | 0.1963 | met on the schematic |
-| Model: share of 1000 offset draws from the extracted spread with every DNL within 0.5 LSB | at least 90 |  | % |  |  |  | not measured |
+| Model: share of 1000 offset draws from the extracted spread with every DNL within 0.5 LSB | at least 90 | 100 | % | tt sample 1 | 100 | 100 | met on the schematic |
 | Transistors: READY rise after PD falls | at most 150 | 121.48 | ns | ss | 95.804 | 121.48 | met on the schematic |
 | Transistors: output words with READY high that differ from the input's code | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
 | Transistors: active power at 200 MS/s, ladder included | at most 5.5 | 3.811 | mW | tt | 3.811 | 3.811 | met on the schematic |
 | Transistors: supply current in power-down with the clock running | at most 20 | 17.672 | uA | ff | 17.672 | 17.672 | met on the schematic |
 | Transistors: reference current settled after PD falls or the supply ramps | at most 100 | 80.5 | ns | ss | 50.5 | 80.5 | met on the schematic |
-| Model against transistors: worst difference of the 15 transition levels at typical | at most 0.25 |  | LSB |  |  |  | not measured |
-| Back end: failures of the self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
-| Back end: outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Back end through the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
-| Back end through the stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Back end through the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Model: SNDR for a -0.5 dBFS sine near Nyquist | at least 24 |  | dB |  |  |  | not measured (stretch) |
+| Model against transistors: worst difference of the 15 transition levels at typical | at most 0.25 | 0.0941 | LSB | tt | 0.0941 | 0.0941 | met on the schematic |
+| Back end: failures of the self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Back end: outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Back end through the stock OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Back end through the stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 | 0.0319 | ns | tt | 0.0319 | 0.0319 | met |
+| Back end through the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 | 0.1538 | ns | tt | 0.1538 | 0.1538 | met |
+| Model: SNDR for a -0.5 dBFS sine near Nyquist | at least 24 | 24.979 | dB | ff | 24.979 | 25.031 | met on the schematic (stretch) |
 | Transistors, BYP high: codes never seen on the typical ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic (stretch) |
 | Schematic: CLKD rising after CLKL falls, the thermometer register's sampling point | at least 0.5, at most 1.5 | 0.6185 | ns | ff | 0.6185 | 1.2012 | met on the schematic |
 | Schematic: BIASOK rising after PD falls | at most 50 | 40.708 | ns | ss | 14.914 | 40.708 | met on the schematic |
@@ -64,6 +64,8 @@ Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-
 | Transistors, BYP high: worst ladder tap error at DC | at most 3.75 | 2.8754 | mV | tt | 2.8754 | 2.8754 | met on the schematic |
 | Transistors, -0.5 dBFS sine at 93.75 MHz: worst excursion of the middle tap from its ideal level | at most 18.75 | 12.33 | mV | tt | 12.33 | 12.33 | met on the schematic |
 | Transistors: SNDR of 32 words of a -0.5 dBFS sine at 93.75 MHz | at least 24 | 24.135 | dB | tt | 24.135 | 24.135 | met on the schematic (stretch) |
+| Schematic: preamplifier gain with the latch as its load, least over 0.8 to 1.4 V of input common mode | at least 5 | 6.0513 | V/V | ff | 6.0513 | 6.7191 | met on the schematic |
+| Schematic: preamplifier bandwidth with the latch as its load, least over 0.8 to 1.4 V of input common mode | at least 500 | 771.04 | MHz | ss | 771.04 | 1081.4 | met on the schematic |
 | Transistors: READY-low words left after the last wrong word that follows a BYP change, both ways | at least 2 | 2 | words | ss | 2 | 2 | met on the schematic |
 | Extracted slice at tap 15: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.3343 | mV | ff, sigma of 30 samples | 2.1958 | 2.3343 | met on the schematic |
 | Transistors: active power with BYP high as a share of the power with the preamplifiers on, 200 MS/s | at most 50 | 39.301 | % | tt | 39.301 | 39.301 | met on the schematic |
@@ -147,19 +149,27 @@ mismatch sample where a row has samples; `minutes` is set to at least twice the 
 | trip | none | ss | 8 a sample | 2 to 4 | 10 samples at tt, ss, ff | 2 |
 | startup | none | tt | 85 (two runs, with the 1.62 V point) | 2 to 4 | tt, ss, ff, and ff at 1.62 V | 5 |
 | clock | none | ss | 4 | 5 to 7 | tt, ss, ff | 5 |
+| model | none | ss | 544 for its three runs at ss (the corner and two samples, side by side) | 8 | tt, ss, ff, and 2 samples at each | 20 |
+| agreement | RTL | tt | 503 | 2 to 4 | tt | 40 |
+| logic | model | none | 19 with its Verilator build | 2 | once | 2 |
+| reset | RTL, gates | none | under 5 | 2 | once | 2 |
+| flow | gates | slow and fast Liberty | 126 | 2 | once | 10 |
 
 The ramp, bypass, wake and mode figures include the extracted slice, which costs about half as much
-again per nanosecond as the schematic slice did. The supply bench's 937 s is from a run with six to
+again per nanosecond as the schematic slice did. The model, agreement, logic, reset and flow figures
+are single `signoff sim` runs of 2026-12-25 timed with /usr/bin/time, not runs of scripts/bench_times.py;
+the model's three runs at ss ran side by side. The planted faults rerun the model bench's nominal
+runs (bias mirror fault) and the logic bench (logic fault). The supply bench's 937 s is from a run with six to
 eight simulations beside it (doc/crossings.md, "Supply detector"); the same deck took 415 s with
 three beside it.
 
-The clean-clone `.ci/run` of commit 1cef402 (2026-12-25, empty HOME, 8 cores, nothing else running)
-took 927 s for `make test` (15 min 27 s) and 85.5 CPU-minutes in all (5076 s user and 52 s system, from
-the script's `times` and `/usr/bin/time`). The specification rows of signoff/tutrix.toml took 851 s of
-that wall time and its planted fault 24 s; signoff/slice.toml and signoff/crossings.toml took under a
-minute each. On two cores the same CPU time comes to about 45 minutes of wall time, which leaves room
-under CI's 120 minutes, and under the aim of 150 CPU-minutes, for the model, its agreement ramp, the
-logic benches and the flow.
+The clean-clone `.ci/run` of commit 2cef862 (2026-12-25, empty HOME, 8 cores) took 1438 s for
+`make test` (24 min) and 135.7 CPU-minutes in all (8048 s user and 92 s system, from the script's
+`times` and `/usr/bin/time`). For its first six minutes a model bench run at ss (544 CPU-s) ran beside
+it. The specification rows of signoff/tutrix.toml took 1185 s of that wall time and its three planted
+faults 175 s; signoff/slice.toml and signoff/crossings.toml took under a minute each. All three ended
+SIGNOFF PASS. On two cores the same CPU time comes to about 70 minutes of wall time, inside CI's 120
+minutes, and the whole run stays under the aim of 150 CPU-minutes with about 14 to spare.
 
 ## Layout
 

@@ -99,9 +99,9 @@ MODE count of 8 words and keeps converting. The slowest recovery is 7 words, on 
 (`signoff sim signoff/tutrix.toml mode --corner ss`, 2026-12-25), so the count leaves at least 2
 READY-low words after the last wrong one (row mode_margin).
 
-On the -0.5 dBFS sine at 200 MS/s the macro draws 3.81 mW with the preamplifiers on and 1.49 mW in
-bypass, 39% of it, at tt (`signoff sim signoff/tutrix.toml power --corner tt`, 2026-12-25, row
-bypass_power_share). The supply detector's slice keeps its preamplifier on in bypass, and the reference,
+On the -0.5 dBFS sine at 200 MS/s the macro draws 3.81 mW with the preamplifiers on and 1.50 mW in
+bypass, 39.3% of it, at tt (the power bench in the clean-clone run of commit 2cef862, rows active_power
+and bypass_power_share). The supply detector's slice keeps its preamplifier on in bypass, and the reference,
 ladder, clock and back end run on, so bypass cannot save more than about two thirds.
 
 Bypass trades precision for power. The latch alone has a larger and less even offset than the slice
@@ -114,8 +114,8 @@ with its preamplifier, and at the top of the range it also has a systematic one.
 | offset range at tap 15, bypassed (mV) | 0.0 to 27.5 | -1.7 to 27.5 | -0.3 to 25.8 |
 
 These come from `make datasheet-slice` (30 fixed-seed samples a corner, 2026-12-25); with the
-preamplifiers on, the same slices hold 1.8 to 2.3 mV of sigma (rows slice_offset_sigma and
-offset_sigma_top).
+preamplifiers on, the same slices hold 2.2 to 2.9 mV of sigma in the run of commit 2cef862 (rows
+slice_offset_sigma and offset_sigma_top).
 
 ## Linear-region input devices
 
@@ -214,16 +214,51 @@ converter on transistors (row model_agreement). A transition is resolved to one 
 difference under 0.09 LSB reads as zero.
 
 <!-- model: written by scripts/results.py -->
+From the same run of `make test` on commit 2cef862 (2026-12-25): the power bench on transistors and the model bench at tt, each with an ideal 4-bit quantizer on the VIN of the same words.
+
+| Near Nyquist, -0.5 dBFS, tt | Transistors | Model | Ideal quantizer |
+|---|---|---|---|
+| SNDR of the power bench's 32 words at 93.75 MHz (dB) | 24.1348 | 25.4829 | 27.1365 |
+| SNDR of 1024 words at 93.55 MHz (dB) | not run | 25.0274 | 25.8887 |
+| worst excursion of tap 8 from its level (mV) | 12.3299 | 13.8111 | |
+
+The model's parameters and figures at each corner, from the block runs of the same run (mismatch off, and two fixed-seed mismatch samples for the spread and yield):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preamplifier gain, least over 0.8 to 1.4 V (schematic) | 6.3293 | 6.7191 | 6.0513 |
+| preamplifier bandwidth, least (MHz, schematic) | 923.62 | 771.04 | 1081.40 |
+| worst systematic offset of the 15 slices on their ladder, mismatch off (mV, extracted) | 1.8756 | 2.4306 | 1.6119 |
+| offset shift on entering bypass, slice at tap 8 (mV, extracted) | 1.2812 | 2.2500 | -2.7450 |
+| decision delay at 2 mV, preamplifier on (ns, extracted) | 0.4748 | 0.7541 | 0.3627 |
+| decision delay at 2 mV, bypassed (ns, extracted) | 0.5973 | 1.0846 | 0.4628 |
+| CLKD delay after CLKL falls (ns, schematic) | 0.7939 | 1.2027 | 0.6195 |
+| BIASOK after PD falls (ns, schematic) | 29.366 | 51.588 | 17.740 |
+| VIN-to-tap coupling a tap, preamplifier on (fF, extracted, fitted) | 49.146 | 50.882 | 48.991 |
+| VIN-to-tap coupling a tap, bypassed (fF, extracted, fitted) | 23.256 | 23.779 | 29.558 |
+| error of the ladder's RC-line fit (%) | 1.87 | 8.07 | 1.71 |
+| analog power, preamplifiers on, back end left out (mW) | 3.4822 | 2.5859 | 5.0468 |
+| analog power, bypassed, back end left out (mW) | 1.0576 | 0.8939 | 1.4513 |
+| READY after PD falls (ns, model) | 106.0500 | 131.5500 | 95.8000 |
+| SNDR, 1024 words near Nyquist (dB, model) | 25.0274 | 25.0309 | 24.9794 |
+| worst DNL with the systematic offsets alone (LSB, model) | 0.0133 | 0.0133 | 0.0133 |
+| offset sigma of the sample's 8 mismatched slices (mV, extracted) | 1.7238 and 3.0430 | 1.6921 and 2.9873 | 1.7991 and 3.0653 |
+| share of 1000 draws with every DNL within 0.5 LSB (%, model) | 100.00 and 100.00 | 100.00 and 100.00 | 100.00 and 100.00 |
+| median of the draws' worst DNL (LSB, model) | 0.1200 and 0.2267 | 0.1200 and 0.2267 | 0.1200 and 0.2267 |
 <!-- end of model -->
 
 The model lacks the latch's kickback into VIN and the taps through the clock, the back end's power,
 and the 100 ohm source's drop. Its SNDR beside the ideal quantizer's shows what the comparators and
-the taps' motion cost near Nyquist, and beside the transistors' what the model leaves out.
+the taps' motion cost near Nyquist, and beside the transistors' what the model leaves out. In the run
+of commit 2cef862 the 32 words gave 27.1 dB on the ideal quantizer, 25.5 dB on the model and 24.1 dB on
+transistors, so the taps' motion and the comparators' offsets and pole explain about 1.6 dB of the
+3.0 dB loss and the rest lies in what the model lacks. The model's 32 words take the power bench's
+sampling phases one record (160 ns) later, so that READY is high there at every corner.
 
 ## Characteristics
 
 <!-- results: written by scripts/results.py -->
-Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-25), whose verdict was SIGNOFF OPEN. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from one run of `make test` on commit 2cef862 (2026-12-25), whose verdict was SIGNOFF PASS. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -233,19 +268,19 @@ Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-
 | Extracted slice: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.9141 | mV | ff, sigma of 30 samples | 2.6973 | 2.9141 | met on the schematic |
 | Whole ADC on transistors, ramp at every corner: codes never seen | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
 | Whole ADC on transistors, ramp at every corner: worst transition from ideal | at most 0.5 | 0.1963 | LSB | ff | 0.1375 | 0.1963 | met on the schematic |
-| Model: share of 1000 offset draws from the extracted spread with every DNL within 0.5 LSB | at least 90 |  | % |  |  |  | not measured |
+| Model: share of 1000 offset draws from the extracted spread with every DNL within 0.5 LSB | at least 90 | 100 | % | tt sample 1 | 100 | 100 | met on the schematic |
 | Transistors: READY rise after PD falls | at most 150 | 121.48 | ns | ss | 95.804 | 121.48 | met on the schematic |
 | Transistors: output words with READY high that differ from the input's code | at most 0 | 0 | words | tt | 0 | 0 | met on the schematic |
 | Transistors: active power at 200 MS/s, ladder included | at most 5.5 | 3.811 | mW | tt | 3.811 | 3.811 | met on the schematic |
 | Transistors: supply current in power-down with the clock running | at most 20 | 17.672 | uA | ff | 17.672 | 17.672 | met on the schematic |
 | Transistors: reference current settled after PD falls or the supply ramps | at most 100 | 80.5 | ns | ss | 50.5 | 80.5 | met on the schematic |
-| Model against transistors: worst difference of the 15 transition levels at typical | at most 0.25 |  | LSB |  |  |  | not measured |
-| Back end: failures of the self-checking bench around the model | at most 0 |  | failures |  |  |  | not measured |
-| Back end: outputs still unknown after reset, in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Back end through the stock OpenROAD flow: routing violations | at most 0 |  | violations |  |  |  | not measured |
-| Back end through the stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Back end through the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Model: SNDR for a -0.5 dBFS sine near Nyquist | at least 24 |  | dB |  |  |  | not measured (stretch) |
+| Model against transistors: worst difference of the 15 transition levels at typical | at most 0.25 | 0.0941 | LSB | tt | 0.0941 | 0.0941 | met on the schematic |
+| Back end: failures of the self-checking bench around the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Back end: outputs still unknown after reset, in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Back end through the stock OpenROAD flow: routing violations | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Back end through the stock OpenROAD flow: worst setup slack, slow and fast, 5% derate | at least 0 | 0.0319 | ns | tt | 0.0319 | 0.0319 | met |
+| Back end through the stock OpenROAD flow: worst hold slack, slow and fast, 5% derate | at least 0 | 0.1538 | ns | tt | 0.1538 | 0.1538 | met |
+| Model: SNDR for a -0.5 dBFS sine near Nyquist | at least 24 | 24.979 | dB | ff | 24.979 | 25.031 | met on the schematic (stretch) |
 | Transistors, BYP high: codes never seen on the typical ramp | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic (stretch) |
 | Schematic: CLKD rising after CLKL falls, the thermometer register's sampling point | at least 0.5, at most 1.5 | 0.6185 | ns | ff | 0.6185 | 1.2012 | met on the schematic |
 | Schematic: BIASOK rising after PD falls | at most 50 | 40.708 | ns | ss | 14.914 | 40.708 | met on the schematic |
@@ -256,6 +291,8 @@ Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-
 | Transistors, BYP high: worst ladder tap error at DC | at most 3.75 | 2.8754 | mV | tt | 2.8754 | 2.8754 | met on the schematic |
 | Transistors, -0.5 dBFS sine at 93.75 MHz: worst excursion of the middle tap from its ideal level | at most 18.75 | 12.33 | mV | tt | 12.33 | 12.33 | met on the schematic |
 | Transistors: SNDR of 32 words of a -0.5 dBFS sine at 93.75 MHz | at least 24 | 24.135 | dB | tt | 24.135 | 24.135 | met on the schematic (stretch) |
+| Schematic: preamplifier gain with the latch as its load, least over 0.8 to 1.4 V of input common mode | at least 5 | 6.0513 | V/V | ff | 6.0513 | 6.7191 | met on the schematic |
+| Schematic: preamplifier bandwidth with the latch as its load, least over 0.8 to 1.4 V of input common mode | at least 500 | 771.04 | MHz | ss | 771.04 | 1081.4 | met on the schematic |
 | Transistors: READY-low words left after the last wrong word that follows a BYP change, both ways | at least 2 | 2 | words | ss | 2 | 2 | met on the schematic |
 | Extracted slice at tap 15: untrimmed input offset, sigma of fixed-seed mismatch samples | at most 4 | 2.3343 | mV | ff, sigma of 30 samples | 2.1958 | 2.3343 | met on the schematic |
 | Transistors: active power with BYP high as a share of the power with the preamplifiers on, 200 MS/s | at most 50 | 39.301 | % | tt | 39.301 | 39.301 | met on the schematic |
@@ -275,12 +312,26 @@ Every figure below comes from one run of `make test` on commit 1cef402 (2026-12-
 
 ## Curves
 
-The two plots are drawn by scripts/plots.py from the ramp and wake benches at tt of the same run as
-the table above.
+These plots are drawn by scripts/plots.py from the records of the same run of `make test` as the
+table above: the ramp and the two wakes on transistors at tt, the supply steps and dip on transistors
+at ss, and the model's slow ramps and long sine.
 
 ![Transfer curve at tt](ramp_tt.png)
 
+The model's DNL and INL with the systematic offsets alone at the corner whose mismatch draws give the
+largest median of the worst DNL, with the band that holds 99% of that corner's first sample of 1000
+draws. In the run of commit 2cef862 the three corners tie (a median of 0.12 and 0.23 LSB in the two
+samples), so the plot shows tt:
+
+![Model DNL and INL](model_linearity.png)
+
+The model's spectrum of 1024 words near Nyquist at tt:
+
+![Model spectrum](model_spectrum.png)
+
 ![Wake-up at tt](wake_tt.png)
+
+![Supply steps at ss](supply_ss.png)
 
 The drawn slice (39.2 by 43.2 um) is drawn by scripts/layout_png.py from the GDS that `make layout`
 writes (`make layout-png`). The segment is on the left edge, the preamplifier with its input quad and
