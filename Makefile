@@ -69,9 +69,9 @@ MODEL_SOURCES := model/tutrix_model.sv model/tutrix_model_bench.sv rtl/tutrix_ba
 model: build/model/tutrix_model_bench
 
 # the delays of the model's clocks and decisions are set at run time from the block runs
-build/model/tutrix_model_bench: $(MODEL_SOURCES)
+build/model/tutrix_model_bench: $(MODEL_SOURCES) model/tutrix_fixture.svh
 	@mkdir -p build/model
-	verilator --binary -j 2 -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY --top-module tutrix_model_bench \
+	verilator --binary -j 2 -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY -Imodel --top-module tutrix_model_bench \
 		--Mdir build/model/obj -o ../tutrix_model_bench $(MODEL_SOURCES) >build/model/verilator.log 2>&1 \
 		|| { tail -20 build/model/verilator.log; exit 1; }
 
@@ -198,9 +198,9 @@ LOGIC_SOURCES := model/tutrix_model.sv rtl/tutrix_backend.sv tb/tutrix_logic_ben
 .PHONY: logic-bench logic-bench-build
 logic-bench-build: build/logic/tutrix_logic_bench
 
-build/logic/tutrix_logic_bench: $(LOGIC_SOURCES)
+build/logic/tutrix_logic_bench: $(LOGIC_SOURCES) model/tutrix_fixture.svh
 	@mkdir -p build/logic
-	verilator --binary -j 2 -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY --top-module tutrix_logic_bench \
+	verilator --binary -j 2 -Wno-fatal -Wno-BLKSEQ -Wno-ZERODLY -Imodel --top-module tutrix_logic_bench \
 		--Mdir build/logic/obj -o ../tutrix_logic_bench $(LOGIC_SOURCES) >build/logic/verilator.log 2>&1 \
 		|| { tail -20 build/logic/verilator.log; exit 1; }
 

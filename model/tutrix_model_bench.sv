@@ -12,36 +12,12 @@
 
 module tutrix_model_bench;
 
-    localparam real PERIOD_PS = 5000.0;
-    localparam real FIRST_RISE_PS = 2500.0;
-    localparam real EDGE_PS = 50.0;
     localparam real PD_FALL_PS = 5000.0;
-    real vin = 0.78;
-    real vdd = 1.8;
-    logic clk = 1'b0;
-    logic pd = 1'b1;
-    logic byp = 1'b0;
-    logic [3:0] d;
-    logic ready;
-    real supply_mw;
 
-    tutrix_model dut (
-        .vin(vin), .vdd(vdd), .clk(clk), .pd(pd), .byp(byp), .d(d), .ready(ready), .supply_mw(supply_mw)
-    );
+    `include "tutrix_fixture.svh"
 
     string params_path, run, out_path;
     int out;
-
-    // clock with the fixture's timing: rising at 2.5 ns, midpoints after half of each 50 ps edge
-    initial begin
-        #((FIRST_RISE_PS + EDGE_PS / 2) * 1ps);
-        forever begin
-            clk = 1'b1;
-            #((PERIOD_PS / 2) * 1ps);
-            clk = 1'b0;
-            #((PERIOD_PS / 2) * 1ps);
-        end
-    end
 
     // VIN at each rising edge, for the words' deciding input
     real vin_at_rise [$];

@@ -4,9 +4,6 @@
 
 module tutrix_logic_bench;
 
-    localparam real PERIOD_PS = 5000.0;
-    localparam real FIRST_RISE_PS = 2500.0;
-    localparam real EDGE_PS = 50.0;
     localparam real VREFN = 0.8;
     localparam real LSB = 0.0375;
     localparam real VOK_VDD = (VREFN + 8 * LSB) * 17.0 / 12.0;
@@ -17,29 +14,7 @@ module tutrix_logic_bench;
     // READY is two registers behind the count that enables it
     localparam int PIPELINE = 2;
 
-    real vin = 0.78;
-    real vdd = 1.8;
-    logic clk = 1'b0;
-    logic pd = 1'b1;
-    logic byp = 1'b0;
-    logic [3:0] d;
-    logic ready;
-    real supply_mw;
-
-    tutrix_model dut (
-        .vin(vin), .vdd(vdd), .clk(clk), .pd(pd), .byp(byp), .d(d), .ready(ready), .supply_mw(supply_mw)
-    );
-
-    // clock with the fixture's timing
-    initial begin
-        #((FIRST_RISE_PS + EDGE_PS / 2) * 1ps);
-        forever begin
-            clk = 1'b1;
-            #((PERIOD_PS / 2) * 1ps);
-            clk = 1'b0;
-            #((PERIOD_PS / 2) * 1ps);
-        end
-    end
+    `include "tutrix_fixture.svh"
 
     // inputs at each rising edge
     real vin_at_rise [$];
