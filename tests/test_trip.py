@@ -1,5 +1,6 @@
 import pytest
 
+from tutrix import slicebench as bench
 from tutrix import trip
 from tutrix.slicebench import BenchError
 
@@ -32,8 +33,8 @@ def test_search_finds_known_trip(trip_volts):
 
 def test_log_values():
     text = search_log(1.55)
-    assert trip.read_value(text, "ratio") == 0.707
-    assert trip.read_value(text, "tap") == 1.0987
+    assert bench.read_value(text, "ratio") == 0.707
+    assert bench.read_value(text, "tap") == 1.0987
 
 
 @pytest.mark.parametrize("trip_volts", [1.47, 1.65])
@@ -58,4 +59,4 @@ def test_missing_output_raises():
     with pytest.raises(BenchError):
         trip.read_trip("")
     with pytest.raises(BenchError, match="ratio"):
-        trip.read_value("tap = 1.1\n", "ratio")
+        bench.read_value("tap = 1.1\n", "ratio")

@@ -1,5 +1,4 @@
 """Block simulations behind the real-number model, and the parameter file that they give it."""
-import contextlib
 import math
 import os
 import re
@@ -25,30 +24,17 @@ STRONG, WEAK = 0.02, 0.002
 # frequency of the taps' coupling to VIN, the near-Nyquist sine's
 COUPLING_HZ = 93.75e6
 
+CLOCK_DECK = os.path.join("benches", "clock.sp")
 
-@contextlib.contextmanager
-def search(span, steps):
-    saved = bench.SEARCH_SPAN, bench.SEARCH_STEPS
-    bench.SEARCH_SPAN, bench.SEARCH_STEPS = span, steps
-    try:
-        yield
-    finally:
-        bench.SEARCH_SPAN, bench.SEARCH_STEPS = saved
+
+# bisections: mismatch-free slices sit within a few mV of their taps, bypassed ones further out
+LADDER_SEARCH = {"span": 0.006, "steps": 7}
+BYPASS_SEARCH = {"span": 0.04, "steps": 9}
+SPREAD_SEARCH = {"span": 0.02, "steps": 9}
 
 
 def ideal_tap(tap):
     return bench.VREFN + tap * LSB
-
-
-def includes(folder, mismatch=False):
-    """Header, cells and kit cells; the mismatch switch is turned off after the header unless asked."""
-    kit = os.path.join(folder, "kit_cells.spice")
-    with open(kit, "w") as file:
-        file.write(bench.kit_cells())
-    lines = [".include " + os.path.abspath(os.environ["SIGNOFF_HEADER"])]
-    if not mismatch:
-        lines.append(".param MC_MM_SWITCH=0")
-    return lines + [".include " + os.path.abspath(os.environ["SIGNOFF_NETLIST"]), ".include " + kit, ""]
 
 
 def mismatch_on():
@@ -83,7 +69,7 @@ def clock_block():
 
 
 def ladder_deck(folder):
-    lines = ["* tutrix model: the 15 slices on their ladder, mismatch off"] + includes(folder)
+    lines = ["* tutrix model: the 15 slices on their ladder, mismatch off"] + bench.includes(folder, mismatch=False)
     lines += ["vdd vdd 0 dc {vdd}", "vpdb pdb 0 dc {vdd}", "vbyp byp 0 dc 0",
               f"vrefn refn_source 0 dc {bench.VREFN:g}", "rrefn refn_source tap0 2",
               f"vrefp refp_source 0 dc {bench.VREFP:g}", "rrefp refp_source vrefp 2",
@@ -98,7 +84,7 @@ def ladder_deck(folder):
 
 
 def ladder_control(vdd):
-    lines = bench.search_control(list(TAPS), vdd, SAMPLE, STOP)
+    lines = bench.search_control(list(TAPS), vdd, SAMPLE, STOP, **LADDER_SEARCH)
     lines += ["op", "let ladder_a = -i(vrefp)", "echo ladder_a = $&ladder_a", "destroy all"]
     for mode, level in (("on", "0"), ("bypass", f"{vdd:g}")):
         lines += [f"alter vbyp dc = {level}", f"ac lin 1 {COUPLING_HZ:g} {COUPLING_HZ:g}"]
@@ -112,9 +98,9 @@ def ladder_control(vdd):
 def read_ladder(text, vdd):
     offsets, taps = {}, {}
     for tap in TAPS:
-        taps[tap], trip = bench.read_search(text, tap, vdd)
+        taps[tap], trip = bench.read_search(text, tap, vdd, **LADDER_SEARCH)
         offsets[tap] = trip - ideal_tap(tap)
-    ladder_a = single(text, "ladder_a")
+    ladder_a = bench.read_value(text, "ladder_a")
     if not 1e-5 < ladder_a < 1e-3:
         raise bench.BenchError(f"the ladder draws {ladder_a:.3g} A")
     segment = (bench.VREFP - bench.VREFN) / 16 / ladder_a
@@ -161,18 +147,11 @@ def fit_ladder(response, segment):
     return best
 
 
-def single(text, name):
-    found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", text)
-    if len(found) != 1:
-        raise bench.BenchError(f"the log gives no single {name}")
-    return float(found[0])
-
-
 # one slice at tap 8, mismatch off: decision delays, slice supply current, bypass trip
 
 def timing_deck(folder, bypass):
     mode = "bypassed" if bypass else "on"
-    lines = [f"* tutrix model: slice at tap 8, preamplifier {mode}, mismatch off"] + includes(folder)
+    lines = [f"* tutrix model: slice at tap 8, preamplifier {mode}, mismatch off"] + bench.includes(folder, mismatch=False)
     lines += ["vdd vdd 0 dc {vdd}", "vdds vdds 0 dc {vdd}", "vpdb pdb 0 dc {vdd}",
               f"vbyp byp 0 dc {'{vdd}' if bypass else 0}"]
     lines += bench.ladder([8]) + bench.bias() + bench.clock()
@@ -182,12 +161,10 @@ def timing_deck(folder, bypass):
     return lines
 
 
-def timing_control(vdd):
-    lines = bench.search_control([8], vdd, SAMPLE, STOP)
-    unit = 2 * bench.SEARCH_SPAN / 2 ** bench.SEARCH_STEPS
+def timing_control(vdd, search):
+    lines = bench.search_control([8], vdd, SAMPLE, STOP, **search)
     stop = bench.FIRST_EDGE + (len(TIMING_STEPS) - 0.5) * bench.PERIOD + 0.1e-9
-    lines += [f"alter vlevel8 dc = $base8 - {bench.SEARCH_SPAN} + ($low8 + $high8) / 2 * {unit!r}",
-              f"tran 10p {stop:.4g} 0 20p"]
+    lines += [bench.at_trip(8, **search), f"tran 10p {stop:.4g} 0 20p"]
     half = vdd / 2
     for cycle in CYCLES:
         start = bench.FIRST_EDGE + (cycle - 1) * bench.PERIOD
@@ -202,8 +179,8 @@ def timing_control(vdd):
     return lines
 
 
-def read_timing(text, vdd):
-    tap_volts, trip = bench.read_search(text, 8, vdd)
+def read_timing(text, vdd, search):
+    tap_volts, trip = bench.read_search(text, 8, vdd, **search)
     delays = {}
     for cycle in CYCLES:
         found = re.findall(rf"(?m)^cycle {cycle} ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)
@@ -214,7 +191,7 @@ def read_timing(text, vdd):
     strong = (delays[3] + delays[4]) / 2
     weak = (delays[5] + delays[6]) / 2
     return {"offset": trip - ideal_tap(8), "strong_ns": strong, "weak_ns": weak,
-            "slice_a": -single(text, "slice_a")}
+            "slice_a": -bench.read_value(text, "slice_a")}
 
 
 # mismatched slices at both ends of the ladder, each on a ladder of its own
@@ -224,7 +201,7 @@ def spread_names(copies):
 
 
 def spread_deck(folder, copies):
-    lines = [f"* tutrix model: {2 * copies} mismatched slices at taps 1 and 15"] + includes(folder, mismatch=True)
+    lines = [f"* tutrix model: {2 * copies} mismatched slices at taps 1 and 15"] + bench.includes(folder)
     lines += ["vdd vdd 0 dc {vdd}", "vpdb pdb 0 dc {vdd}", "vbyp byp 0 dc 0",
               f"vrefn refn_source 0 dc {bench.VREFN:g}", f"vrefp refp_source 0 dc {bench.VREFP:g}"]
     lines += bench.bias() + clock_block()
@@ -243,7 +220,7 @@ def spread_deck(folder, copies):
 
 def read_spread(text, vdd, copies):
     return {name: trip - volts for name in spread_names(copies)
-            for volts, trip in [bench.read_search(text, name, vdd)]}
+            for volts, trip in [bench.read_search(text, name, vdd, **SPREAD_SEARCH)]}
 
 
 # preamplifier with the latch as its load, schematic: gain and bandwidth at three common modes
@@ -252,7 +229,7 @@ COMMON_MODES = (0.8, 1.1, 1.4)
 
 
 def gain_deck(folder):
-    lines = ["* tutrix model: preamplifier gain and bandwidth, latch in precharge"] + includes(folder)
+    lines = ["* tutrix model: preamplifier gain and bandwidth, latch in precharge"] + bench.includes(folder, mismatch=False)
     lines += ["vdd vdd 0 dc {vdd}", "vbyp byp 0 dc 0", "vclk clk 0 dc 0",
               f"vin in_source 0 dc {COMMON_MODES[0]} ac 1", "rin in_source in 100",
               f"vref ref 0 dc {COMMON_MODES[0]}"]
@@ -289,78 +266,74 @@ def read_gain(text):
 # clock block and reference, schematic
 
 def clock_deck(folder):
-    lines = ["* tutrix model: clock block at 200 MHz, reference from PD falling"] + includes(folder)
-    lines += ["vdd vdd 0 dc {vdd}", "vbias vddb 0 dc {vdd}",
-              f"vclk clk_src 0 pulse(0 {{vdd}} 1n 50p 50p {bench.PERIOD / 2 - 50e-12:.4g} {bench.PERIOD:.4g})",
-              "rclk clk_src clk 100",
-              "vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)", "rpd pd_src pd 100",
-              "xclock vdd 0 clk pd clkl clkd tutrix_clock",
-              "* 16 latch clock inputs and their wire, and about 40 flip-flop clock pins",
-              "cclkl clkl 0 190f", "cclkd clkd 0 100f",
+    """The clock row's own deck, whose figures the model takes as they are printed."""
+    with open(CLOCK_DECK) as file:
+        body = [line.rstrip("\n") for line in file][1:]
+    if ".end" not in body:
+        raise bench.BenchError(f"{CLOCK_DECK} has no .end line")
+    body = body[:body.index(".end")]
+    return ["* tutrix model: clock block, the clock bench's deck"] + bench.includes(folder, mismatch=False) + body
+
+
+def read_clock(text):
+    found = {name: bench.read_value(text, name) for name in ("clkd_delay_ns", "clkl_delay_ns", "clock_mw")}
+    if not 0 < found["clkd_delay_ns"] < 2.5 or not 0 < found["clkl_delay_ns"] < 2.5:
+        raise bench.BenchError(f"clock delays {found} are outside half a cycle")
+    return found
+
+
+def bias_deck(folder):
+    lines = ["* tutrix model: reference from PD falling"] + bench.includes(folder, mismatch=False)
+    lines += ["vbias vddb 0 dc {vdd}", "vpd pd_src 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)", "rpd pd_src pd 100",
               "xbias vddb 0 pd vbn biasok tutrix_bias",
               "* the tails of 16 slices on VBN",
               "cvbn vbn 0 1p"]
     return lines
 
 
-def clock_control(vdd):
-    half = vdd / 2
+def bias_control(vdd):
     return ["tran 5p 81n 0 20p",
-            f"meas tran tfall when v(clkl)={half:.4g} fall=1 td=61.5n",
-            f"meas tran trise when v(clkd)={half:.4g} rise=1 td=61.5n",
-            f"meas tran tclk when v(clk)={half:.4g} rise=1 td=60n",
-            f"meas tran tl when v(clkl)={half:.4g} rise=1 td=60n",
-            "meas tran clock_i avg i(vdd) from=56n to=76n",
-            f"meas tran ok when v(biasok)={half:.4g} rise=1",
+            f"meas tran ok when v(biasok)={vdd / 2:.4g} rise=1",
             "meas tran bias_i avg i(vbias) from=60n to=80n",
             "meas tran down_i avg i(vbias) from=10n to=19n",
-            "let clkd_ns = 1e9 * (trise - tfall)", "let clkl_ns = 1e9 * (tl - tclk)",
-            "let biasok_ns = 1e9 * (ok - 20.025e-9)",
-            "let clock_a = -clock_i", "let bias_a = -bias_i", "let down_a = -down_i",
-            "echo clkd_ns = $&clkd_ns", "echo clkl_ns = $&clkl_ns", "echo biasok_ns = $&biasok_ns",
-            "echo clock_a = $&clock_a", "echo bias_a = $&bias_a", "echo down_a = $&down_a"]
+            "let biasok_ns = 1e9 * (ok - 20.025e-9)", "let bias_a = -bias_i", "let down_a = -down_i",
+            "echo biasok_ns = $&biasok_ns", "echo bias_a = $&bias_a", "echo down_a = $&down_a"]
 
 
-def read_clock(text):
-    names = ("clkd_ns", "clkl_ns", "biasok_ns", "clock_a", "bias_a", "down_a")
-    found = {name: single(text, name) for name in names}
-    if not 0 < found["clkd_ns"] < 2.5 or not 0 < found["clkl_ns"] < 2.5 or not 0 < found["biasok_ns"] < 200:
-        raise bench.BenchError(f"clock and reference delays {found} are outside a cycle or the wake-up time")
+def read_bias(text):
+    found = {name: bench.read_value(text, name) for name in ("biasok_ns", "bias_a", "down_a")}
+    if not 0 < found["biasok_ns"] < 200:
+        raise bench.BenchError(f"BIASOK rose {found['biasok_ns']:.3g} ns after PD fell")
     return found
 
 
-def deck(name, lines, control):
+def deck(lines, control):
     return lines + [".control", "set num_threads=1"] + control + [".endc"]
 
 
 def simulate(folder, vdd, spread_copies=0):
     """Every block run of one corner or sample, as a dict of measured values."""
     results = {}
-    with search(0.006, 7):
-        text = bench.run(folder, "ladder", deck("ladder", ladder_deck(folder), ladder_control(vdd)))
-        results["ladder"] = read_ladder(text, vdd)
-    with search(0.006, 7):
-        text = bench.run(folder, "timing_on", deck("timing", timing_deck(folder, False), timing_control(vdd)))
-        results["timing_on"] = read_timing(text, vdd)
-    with search(0.04, 9):
-        text = bench.run(folder, "timing_bypass", deck("timing", timing_deck(folder, True), timing_control(vdd)))
-        results["timing_bypass"] = read_timing(text, vdd)
-    text = bench.run(folder, "gain", deck("gain", gain_deck(folder), gain_control()))
+    text = bench.run(folder, "ladder", deck(ladder_deck(folder), ladder_control(vdd)))
+    results["ladder"] = read_ladder(text, vdd)
+    for mode, bypass, search in (("on", False, LADDER_SEARCH), ("bypass", True, BYPASS_SEARCH)):
+        text = bench.run(folder, f"timing_{mode}", deck(timing_deck(folder, bypass), timing_control(vdd, search)))
+        results[f"timing_{mode}"] = read_timing(text, vdd, search)
+    text = bench.run(folder, "gain", deck(gain_deck(folder), gain_control()))
     results["gain"] = read_gain(text)
-    text = bench.run(folder, "clock", deck("clock", clock_deck(folder), clock_control(vdd)))
-    results["clock"] = read_clock(text)
+    results["clock"] = read_clock(bench.run(folder, "clock", clock_deck(folder)))
+    results["bias"] = read_bias(bench.run(folder, "bias", deck(bias_deck(folder), bias_control(vdd))))
     if spread_copies:
-        with search(0.02, 9):
-            text = bench.run(folder, "spread", deck("spread", spread_deck(folder, spread_copies),
-                                                    bench.search_control(spread_names(spread_copies), vdd, SAMPLE, STOP)))
-            results["spread"] = read_spread(text, vdd, spread_copies)
+        control = bench.search_control(spread_names(spread_copies), vdd, SAMPLE, STOP, **SPREAD_SEARCH)
+        text = bench.run(folder, "spread", deck(spread_deck(folder, spread_copies), control))
+        results["spread"] = read_spread(text, vdd, spread_copies)
     return results
 
 
 def parameters(results, vdd):
     """The model's parameter lines from the block runs."""
     ladder, on, bypass = results["ladder"], results["timing_on"], results["timing_bypass"]
-    clock, gain = results["clock"], results["gain"]
+    clock, bias, gain = results["clock"], results["bias"], results["gain"]
     shift = bypass["offset"] - on["offset"]
     lines = ["# tutrix model parameters from the block runs of this corner"]
     for tap in TAPS:
@@ -372,17 +345,17 @@ def parameters(results, vdd):
         lines += [f"tap_{mode}_f 0 {capacitance:.6g}", f"coupling_{mode}_f 0 {coupling:.6g}",
                   f"coupling_{mode}_ps 0 {lag * 1e12:.6g}"]
     slope = (on["weak_ns"] - on["strong_ns"]) / math.log(STRONG / WEAK)
-    analog = ladder["ladder_a"] * (bench.VREFP - bench.VREFN) + (clock["clock_a"] + clock["bias_a"]) * vdd
+    analog = ladder["ladder_a"] * (bench.VREFP - bench.VREFN) + clock["clock_mw"] * 1e-3 + bias["bias_a"] * vdd
     lines += [f"offset_detector 0 {ladder['offsets'][8]:.7g}",
               f"preamp_tau_ps 0 {1e12 / (2 * math.pi * gain['bandwidth_hz']):.6g}",
               f"delay_ref_ps 0 {on['weak_ns'] * 1e3:.6g}",
               f"delay_fast_ps 0 {on['strong_ns'] * 1e3:.6g}",
               f"delay_slope_ps 0 {max(slope, 0.0) * 1e3:.6g}",
               f"overdrive_ref 0 {WEAK:g}",
-              f"clkl_delay_ps 0 {clock['clkl_ns'] * 1e3:.6g}",
-              f"clkd_delay_ps 0 {clock['clkd_ns'] * 1e3:.6g}",
-              f"biasok_delay_ps 0 {clock['biasok_ns'] * 1e3:.6g}",
+              f"clkl_delay_ps 0 {clock['clkl_delay_ns'] * 1e3:.6g}",
+              f"clkd_delay_ps 0 {clock['clkd_delay_ns'] * 1e3:.6g}",
+              f"biasok_delay_ps 0 {bias['biasok_ns'] * 1e3:.6g}",
               f"power_on_mw 0 {1e3 * (analog + 16 * on['slice_a'] * vdd):.6g}",
               f"power_bypass_mw 0 {1e3 * (analog + 16 * bypass['slice_a'] * vdd):.6g}",
-              f"power_down_mw 0 {1e3 * clock['down_a'] * vdd:.6g}"]
+              f"power_down_mw 0 {1e3 * bias['down_a'] * vdd:.6g}"]
     return "\n".join(lines) + "\n"

@@ -109,7 +109,7 @@ def measure_model():
     with open(params, "w") as file:
         file.write(blocks.parameters(results, vdd))
 
-    ladder, gain, clock = results["ladder"], results["gain"], results["clock"]
+    ladder, gain, clock, bias = results["ladder"], results["gain"], results["clock"], results["bias"]
     systematic = ladder["offsets"]
     print(f"preamp_gain = {gain['gain']:.4f}")
     print(f"preamp_bw_mhz = {gain['bandwidth_hz'] * 1e-6:.2f}")
@@ -117,8 +117,8 @@ def measure_model():
     print(f"bypass_shift_mv = {(results['timing_bypass']['offset'] - results['timing_on']['offset']) * 1e3:.4f}")
     print(f"delay_weak_ns = {results['timing_on']['weak_ns']:.4f}")
     print(f"delay_bypass_weak_ns = {results['timing_bypass']['weak_ns']:.4f}")
-    print(f"clkd_delay_ns = {clock['clkd_ns']:.4f}")
-    print(f"biasok_ns = {clock['biasok_ns']:.3f}")
+    print(f"clkd_delay_ns = {clock['clkd_delay_ns']:.4f}")
+    print(f"biasok_ns = {bias['biasok_ns']:.3f}")
     print(f"coupling_ff = {ladder['on'][1] * 1e15:.3f}")
     print(f"coupling_bypass_ff = {ladder['bypass'][1] * 1e15:.3f}")
     print(f"coupling_lag_ps = {ladder['on'][2] * 1e12:.1f}")

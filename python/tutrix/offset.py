@@ -10,15 +10,14 @@ TAPS = (1, 15)
 def measure(bypass=False):
     folder = bench.folder()
     vdd = bench.corner_vdd()
-    if bypass:
-        # the latch alone has several times the spread, so the search spans more at the same step
-        bench.SEARCH_SPAN, bench.SEARCH_STEPS = 0.08, 11
+    # the latch alone has several times the spread, so the search spans more at the same step
+    search = {"span": 0.08, "steps": 11} if bypass else {}
     mode = ", preamplifiers bypassed" if bypass else ""
     deck = [f"* tutrix slice offsets at taps 1 and 15{mode}"] + bench.circuit(folder, list(TAPS), [0.0], bypass)
-    deck += [".control", "set num_threads=1"] + bench.search_control(list(TAPS), vdd) + [".endc"]
+    deck += [".control", "set num_threads=1"] + bench.search_control(list(TAPS), vdd, **search) + [".endc"]
     text = bench.run(folder, "offset", deck)
     for tap in TAPS:
-        tap_volts, trip = bench.read_search(text, tap, vdd)
+        tap_volts, trip = bench.read_search(text, tap, vdd, **search)
         suffix = "" if tap == 1 else str(tap)
         print(f"tap{suffix}_v = {tap_volts:.6f}")
         print(f"trip{suffix}_v = {trip:.6f}")

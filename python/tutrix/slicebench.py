@@ -79,33 +79,41 @@ def slice_lines(tap, steps, bypass=False):
     return lines
 
 
-def circuit(folder, taps, steps, bypass=False):
+def includes(folder, mismatch=True):
+    """Header, cells and the kit cells written into the run folder. Without mismatch, the switch is
+    turned off after the header, so a mismatch sample's deck can hold its slices at their mean."""
     kit = os.path.join(folder, "kit_cells.spice")
     with open(kit, "w") as file:
         file.write(kit_cells())
-    lines = [".include " + os.path.abspath(os.environ["SIGNOFF_HEADER"]), ".include " + os.path.abspath(os.environ["SIGNOFF_NETLIST"]),
-             ".include " + kit, "",
-             "vdd vdd 0 dc {vdd}"]
+    lines = [".include " + os.path.abspath(os.environ["SIGNOFF_HEADER"])]
+    if not mismatch:
+        lines.append(".param MC_MM_SWITCH=0")
+    return lines + [".include " + os.path.abspath(os.environ["SIGNOFF_NETLIST"]), ".include " + kit, ""]
+
+
+def circuit(folder, taps, steps, bypass=False):
+    lines = includes(folder) + ["vdd vdd 0 dc {vdd}"]
     lines += ladder(taps) + bias() + clock()
     for tap in taps:
         lines += slice_lines(tap, steps, bypass)
     return lines
 
 
-def search_control(taps, vdd, sample=FIRST_EDGE + 0.45 * PERIOD, stop=FIRST_EDGE + 0.5 * PERIOD):
+def search_control(taps, vdd, sample=FIRST_EDGE + 0.45 * PERIOD, stop=FIRST_EDGE + 0.5 * PERIOD,
+                   span=SEARCH_SPAN, steps=SEARCH_STEPS):
     """Bisection on every slice's level at once, one clock cycle a step, in one ngspice process.
 
     The bracket is kept as integer codes in shell variables: vectors go with the plot that destroy
     removes, and a variable holds a number to six digits only."""
-    unit = 2 * SEARCH_SPAN / 2 ** SEARCH_STEPS
+    unit = 2 * span / 2 ** steps
     lines = ["op"]
     for tap in taps:
         lines += [f"let tap{tap} = v(tap{tap})", f"echo tap{tap} = $&tap{tap}", f"set base{tap} = \"$&tap{tap}\"",
-                  f"set low{tap} = 0", f"set high{tap} = {2 ** SEARCH_STEPS}"]
+                  f"set low{tap} = 0", f"set high{tap} = {2 ** steps}"]
     lines.append("destroy all")
 
     def apply(tap, code):
-        return f"alter vlevel{tap} dc = $base{tap} - {SEARCH_SPAN} + {code} * {unit!r}"
+        return f"alter vlevel{tap} dc = $base{tap} - {span} + {code} * {unit!r}"
 
     for end in ("low", "high"):
         lines += [apply(tap, f"${end}{tap}") for tap in taps]
@@ -113,7 +121,7 @@ def search_control(taps, vdd, sample=FIRST_EDGE + 0.45 * PERIOD, stop=FIRST_EDGE
         for tap in taps:
             lines += [f"meas tran q{tap} find v(q{tap}) at={sample:.4g}", f"echo bracket_{end}{tap} ${end}{tap} $&q{tap}"]
         lines.append("destroy all")
-    lines += ["let step = 0", f"while step < {SEARCH_STEPS}"]
+    lines += ["let step = 0", f"while step < {steps}"]
     for tap in taps:
         lines += [f"  let mid{tap} = ($low{tap} + $high{tap}) / 2", f"  set mid{tap} = \"$&mid{tap}\"",
                   "  " + apply(tap, f"$mid{tap}")]
@@ -127,8 +135,8 @@ def search_control(taps, vdd, sample=FIRST_EDGE + 0.45 * PERIOD, stop=FIRST_EDGE
     return lines
 
 
-def level(tap_volts, code):
-    return tap_volts - SEARCH_SPAN + code * 2 * SEARCH_SPAN / 2 ** SEARCH_STEPS
+def level(tap_volts, code, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    return tap_volts - span + code * 2 * span / 2 ** steps
 
 
 def run(folder, name, deck_lines, timeout=600):
@@ -150,7 +158,14 @@ def run(folder, name, deck_lines, timeout=600):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def read_search(text, tap, vdd):
+def read_value(text, name):
+    found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise BenchError(f"the log gives no single {name}")
+    return float(found[0])
+
+
+def read_search(text, tap, vdd, span=SEARCH_SPAN, steps=SEARCH_STEPS):
     """Tap voltage and trip point of one slice from its search log, checking every step."""
     found = re.findall(rf"(?m)^tap{tap} = ({NUMBER})\s*$", text)
     if len(found) != 1:
@@ -163,23 +178,25 @@ def read_search(text, tap, vdd):
             raise BenchError(f"the log has no bracket_{end} line for tap {tap}")
         ends.append(tuple(map(float, match[0])))
     probes = [tuple(map(float, match)) for match in re.findall(rf"(?m)^probe{tap} ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)]
-    return tap_volts, level(tap_volts, trip_code(*ends, probes, vdd))
+    code = trip_code(*ends, probes, vdd / 2, steps, f"the search's {2e3 * span:g} mV")
+    return tap_volts, level(tap_volts, code, span, steps)
 
 
-def trip_code(low, high, probes, vdd):
-    """Middle of the last bracket, in search codes. low and high are (code, Q) at the ends, probes (step, code, Q)."""
+def trip_code(low, high, probes, threshold, steps, searched):
+    """Middle of the last bracket, in search codes. low and high are (code, Q) at the ends, probes
+    (step, code, Q); Q above threshold is a high decision, and searched names the range in errors."""
     (low_code, low_q), (high_code, high_q) = low, high
-    if (low_code, high_code) != (0, 2 ** SEARCH_STEPS):
+    if (low_code, high_code) != (0, 2 ** steps):
         raise BenchError(f"the search began from codes {low_code:g} and {high_code:g}")
-    if not low_q < vdd / 2 < high_q:
-        raise BenchError(f"the trip point is outside the search's {2e3 * SEARCH_SPAN:g} mV (Q {low_q:.3g} and {high_q:.3g} V)")
-    if len(probes) != SEARCH_STEPS:
-        raise BenchError(f"the search took {len(probes)} steps, not {SEARCH_STEPS}")
+    if not low_q < threshold < high_q:
+        raise BenchError(f"the trip point is outside {searched} (Q {low_q:.3g} and {high_q:.3g} V)")
+    if len(probes) != steps:
+        raise BenchError(f"the search took {len(probes)} steps, not {steps}")
     for expected, (step, code, q) in enumerate(probes):
         middle = (low_code + high_code) / 2
         if step != expected or code != middle:
             raise BenchError(f"search step {expected} probed code {code:g}, not the bracket's middle {middle:g}")
-        if q > vdd / 2:
+        if q > threshold:
             high_code = code
         else:
             low_code = code
@@ -214,6 +231,11 @@ def main(body):
         sys.exit(1)
 
 
+def at_trip(tap, span=SEARCH_SPAN, steps=SEARCH_STEPS):
+    """Control line that sets a slice's level to the middle of its last bracket."""
+    return f"alter vlevel{tap} dc = $base{tap} - {span} + ($low{tap} + $high{tap}) / 2 * {2 * span / 2 ** steps!r}"
+
+
 def timing_control(taps, vdd):
     """With each level at its trip point, cycles 2 to 4 step the input by -, +, - overdrive.
 
@@ -221,7 +243,7 @@ def timing_control(taps, vdd):
     stop = FIRST_EDGE + 3.5 * PERIOD
     lines = []
     for tap in taps:
-        lines.append(f"alter vlevel{tap} dc = $base{tap} - {SEARCH_SPAN} + ($low{tap} + $high{tap}) / 2 * {2 * SEARCH_SPAN / 2 ** SEARCH_STEPS!r}")
+        lines.append(at_trip(tap))
     lines.append(f"tran 10p {stop:.4g}")
     half = vdd / 2
     for tap in taps:

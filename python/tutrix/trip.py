@@ -1,5 +1,4 @@
 """Trip point of the supply detector: bisection on VDD with the reference, ladder, divider and slice."""
-import os
 import re
 
 from tutrix import slicebench as bench
@@ -20,11 +19,7 @@ Q_THRESHOLD = LOWEST / 2
 
 
 def circuit(folder):
-    kit = os.path.join(folder, "kit_cells.spice")
-    with open(kit, "w") as file:
-        file.write(bench.kit_cells())
-    lines = [".include " + os.path.abspath(os.environ["SIGNOFF_HEADER"]),
-             ".include " + os.path.abspath(os.environ["SIGNOFF_NETLIST"]), ".include " + kit, ""]
+    lines = bench.includes(folder)
 
     # supply, references and power-down
     lines += ["vdd vdd 0 dc {vdd}",
@@ -93,13 +88,6 @@ def search_control():
 NUMBER = bench.NUMBER
 
 
-def read_value(text, name):
-    found = re.findall(rf"(?m)^{name} = ({NUMBER})\s*$", text)
-    if len(found) != 1:
-        raise bench.BenchError(f"the log gives no single {name}")
-    return float(found[0])
-
-
 def read_trip(text):
     """VDD at the middle of the last bracket, checking the search step by step."""
     ends = {}
@@ -110,29 +98,7 @@ def read_trip(text):
         ends[end] = tuple(map(float, match[0]))
     found = re.findall(rf"(?m)^probe ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)
     probes = [tuple(map(float, match)) for match in found]
-    return supply(trip_code(ends["low"], ends["high"], probes))
-
-
-def trip_code(low, high, probes):
-    """Middle of the last bracket in search codes; low and high are (code, Q), probes (step, code, Q)."""
-    (low_code, low_q), (high_code, high_q) = low, high
-    if (low_code, high_code) != (0, 2 ** STEPS):
-        raise bench.BenchError(f"the search began from codes {low_code:g} and {high_code:g}")
-    if not low_q < Q_THRESHOLD < high_q:
-        raise bench.BenchError(
-            f"the trip point is outside {LOWEST} to {HIGHEST} V (Q {low_q:.3g} and {high_q:.3g} V)")
-    if len(probes) != STEPS:
-        raise bench.BenchError(f"the search took {len(probes)} steps, not {STEPS}")
-    for expected, (step, code, q) in enumerate(probes):
-        middle = (low_code + high_code) / 2
-        if step != expected or code != middle:
-            raise bench.BenchError(
-                f"search step {expected} probed code {code:g}, not the bracket's middle {middle:g}")
-        if q > Q_THRESHOLD:
-            high_code = code
-        else:
-            low_code = code
-    return (low_code + high_code) / 2
+    return supply(bench.trip_code(ends["low"], ends["high"], probes, Q_THRESHOLD, STEPS, f"{LOWEST} to {HIGHEST} V"))
 
 
 def measure():
@@ -141,8 +107,8 @@ def measure():
     deck = ["* tutrix supply detector trip point"] + circuit(folder)
     deck += [".control", "set num_threads=1"] + search_control() + [".endc"]
     text = bench.run(folder, "trip", deck)
-    ratio = read_value(text, "ratio")
-    tap = read_value(text, "tap")
+    ratio = bench.read_value(text, "ratio")
+    tap = bench.read_value(text, "tap")
     trip = read_trip(text)
     print(f"ratio = {ratio:.6f}")
     print(f"tap_v = {tap:.6f}")

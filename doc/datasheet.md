@@ -205,8 +205,8 @@ The model bench takes every parameter from block runs at the same corner and sam
 slices on their ladder with mismatch off give the systematic offsets (a bisection on all 15 at once)
 and, from an AC run, the taps' response to VIN, to which the bench fits the RC line. One slice at
 tap 8 gives the decision delays at 20 and 2 mV and its supply current, with the preamplifier on and
-bypassed. The schematic preamplifier with the latch as its load gives gain and bandwidth, and the
-clock block and reference give the CLKD delay and the BIASOK time. In a mismatch sample, 4 slices at
+bypassed. The schematic preamplifier with the latch as its load gives gain and bandwidth, the clock
+bench's own deck gives the CLKD delay, and the reference alone gives the BIASOK time. In a mismatch sample, 4 slices at
 tap 1 and 4 at tap 15 give the spread, and 1000 offset draws of systematic offset plus a normal draw
 of that spread each run a slow ramp through the model. The agreement bench runs the same block
 runs at tt, then a staircase through every transition, 3.5 mV a word, on the model and on the whole
