@@ -303,16 +303,17 @@ Model, logic bench and flow
      - Covered by
    * - M1
      - A tap of its own first-order high-pass from VIN cannot give the AC response of the 15 slices
-       on their ladder, since the middle taps lag VIN (tap 8 at 93.75 MHz: 0.048 - j0.005).
+       on their ladder, since the middle taps lag VIN (tap 8 at 93.75 MHz: 0.048 - j0.005, model
+       bench at tt, 2026-12-25).
      - the model would misplace the kickback near Nyquist
      - The model holds the ladder as an RC line with a coupling capacitance to VIN at every tap,
-       fitted to the fifteen responses in each mode (note "Model: the taps' response to VIN is not
-       one pole a tap").
+       driven through a pole of its own, fitted to the fifteen responses in each mode (note "Model:
+       the taps' response to VIN is not one pole a tap").
      - ``model`` bench, which fails if the fit is worse than 15% and prints the model's tap 8
        excursion beside the ``power`` bench's
    * - M2
      - Eight mismatched slices a sample give a noisy spread: the two samples measured 1.7 and 3.0 mV
-       at every corner in the clean-clone run of commit 2cef862, against the 30-sample offset
+       at every corner in the clean-clone run of commit f8b6c08, against the 30-sample offset
        bench's 2.2 to 2.9 mV in the same run.
      - the yield of one sample can read high
      - None in the bench. The yield row needs 90% and the samples give 100% with a median worst DNL
@@ -321,7 +322,8 @@ Model, logic bench and flow
        30 samples
    * - M3
      - VOK reaches the WAKE count through three gates after an input delay of 4.2 ns, and misses
-       setup by 0.24 ns at the slow corner with an ideal clock.
+       setup by 0.24 ns at the slow corner with an ideal clock (flow bench, 2026-12-25, in
+       doc/flow.md).
      - flow_setup met only through the clock tree's delay
      - None yet. The routed block meets setup by 32 ps because the tree delays the capturing edge by
        0.57 ns. Registering VOK with T would free the path, at the cost of one word of READY latency
@@ -337,7 +339,8 @@ Model, logic bench and flow
      - ``logic`` bench, cases single_bubbles and double_bubbles
    * - M5
      - Entering bypass pulls the VIN pin 32.7 mV (0.87 LSB) from its 100 ohm source for one cycle,
-       and it is still 13.6 mV off at the next edge.
+       and it is still 13.6 mV off at the next edge (kickback run at tt, 2026-12-25, in the
+       datasheet).
      - wrong words just after BYP rises
      - None needed. Those words fall inside the MODE count, so READY is low for them.
      - ``mode`` bench (row ``mode_valid``); kickback run in the datasheet

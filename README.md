@@ -31,7 +31,7 @@ doc/design_review.rst and doc/failures/.
 ## Results
 
 <!-- results: written by scripts/results.py -->
-Every figure below comes from one run of `make test` on commit 2cef862 (2026-12-25), whose verdict was SIGNOFF PASS. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from one run of `make test` on commit f8b6c08 (2026-12-25), whose verdict was SIGNOFF PASS. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -163,13 +163,13 @@ runs (bias mirror fault) and the logic bench (logic fault). The supply bench's 9
 eight simulations beside it (doc/crossings.md, "Supply detector"); the same deck took 415 s with
 three beside it.
 
-The clean-clone `.ci/run` of commit 2cef862 (2026-12-25, empty HOME, 8 cores) took 1438 s for
-`make test` (24 min) and 135.7 CPU-minutes in all (8048 s user and 92 s system, from the script's
-`times` and `/usr/bin/time`). For its first six minutes a model bench run at ss (544 CPU-s) ran beside
-it. The specification rows of signoff/tutrix.toml took 1185 s of that wall time and its three planted
-faults 175 s; signoff/slice.toml and signoff/crossings.toml took under a minute each. All three ended
-SIGNOFF PASS. On two cores the same CPU time comes to about 70 minutes of wall time, inside CI's 120
-minutes, and the whole run stays under the aim of 150 CPU-minutes with about 14 to spare.
+The clean-clone `.ci/run` of commit f8b6c08 (2026-12-25, empty HOME, 8 cores, nothing else running)
+took 1352 s for `make test` (22.5 min) and 130.2 CPU-minutes in all (7720 s user and 90 s system, from
+the script's `times` and `/usr/bin/time`). The specification rows of signoff/tutrix.toml took 1127 s of
+that wall time and its three planted faults 169 s; signoff/slice.toml and signoff/crossings.toml took
+under a minute each. All three ended SIGNOFF PASS. On two cores the same CPU time comes to about 65
+minutes of wall time, inside CI's 120 minutes, and the whole run stays under the aim of 150
+CPU-minutes with about 20 to spare.
 
 ## Layout
 

@@ -100,7 +100,7 @@ MODE count of 8 words and keeps converting. The slowest recovery is 7 words, on 
 READY-low words after the last wrong one (row mode_margin).
 
 On the -0.5 dBFS sine at 200 MS/s the macro draws 3.81 mW with the preamplifiers on and 1.50 mW in
-bypass, 39.3% of it, at tt (the power bench in the clean-clone run of commit 2cef862, rows active_power
+bypass, 39.3% of it, at tt (the power bench in the clean-clone run of commit f8b6c08, rows active_power
 and bypass_power_share). The supply detector's slice keeps its preamplifier on in bypass, and the reference,
 ladder, clock and back end run on, so bypass cannot save more than about two thirds.
 
@@ -114,7 +114,7 @@ with its preamplifier, and at the top of the range it also has a systematic one.
 | offset range at tap 15, bypassed (mV) | 0.0 to 27.5 | -1.7 to 27.5 | -0.3 to 25.8 |
 
 These come from `make datasheet-slice` (30 fixed-seed samples a corner, 2026-12-25); with the
-preamplifiers on, the same slices hold 2.2 to 2.9 mV of sigma in the run of commit 2cef862 (rows
+preamplifiers on, the same slices hold 2.2 to 2.9 mV of sigma in the run of commit f8b6c08 (rows
 slice_offset_sigma and offset_sigma_top).
 
 ## Linear-region input devices
@@ -214,7 +214,7 @@ converter on transistors (row model_agreement). A transition is resolved to one 
 difference under 0.09 LSB reads as zero.
 
 <!-- model: written by scripts/results.py -->
-From the same run of `make test` on commit 2cef862 (2026-12-25): the power bench on transistors and the model bench at tt, each with an ideal 4-bit quantizer on the VIN of the same words.
+From the same run of `make test` on commit f8b6c08 (2026-12-25): the power bench on transistors and the model bench at tt, each with an ideal 4-bit quantizer on the VIN of the same words.
 
 | Near Nyquist, -0.5 dBFS, tt | Transistors | Model | Ideal quantizer |
 |---|---|---|---|
@@ -232,14 +232,14 @@ The model's parameters and figures at each corner, from the block runs of the sa
 | offset shift on entering bypass, slice at tap 8 (mV, extracted) | 1.2812 | 2.2500 | -2.7450 |
 | decision delay at 2 mV, preamplifier on (ns, extracted) | 0.4748 | 0.7541 | 0.3627 |
 | decision delay at 2 mV, bypassed (ns, extracted) | 0.5973 | 1.0846 | 0.4628 |
-| CLKD delay after CLKL falls (ns, schematic) | 0.7939 | 1.2027 | 0.6195 |
-| BIASOK after PD falls (ns, schematic) | 29.366 | 51.588 | 17.740 |
+| CLKD delay after CLKL falls (ns, schematic) | 0.7926 | 1.2012 | 0.6185 |
+| BIASOK after PD falls (ns, schematic) | 29.363 | 51.584 | 17.738 |
 | VIN-to-tap coupling a tap, preamplifier on (fF, extracted, fitted) | 49.146 | 50.882 | 48.991 |
 | VIN-to-tap coupling a tap, bypassed (fF, extracted, fitted) | 23.256 | 23.779 | 29.558 |
 | error of the ladder's RC-line fit (%) | 1.87 | 8.07 | 1.71 |
-| analog power, preamplifiers on, back end left out (mW) | 3.4822 | 2.5859 | 5.0468 |
-| analog power, bypassed, back end left out (mW) | 1.0576 | 0.8939 | 1.4513 |
-| READY after PD falls (ns, model) | 106.0500 | 131.5500 | 95.8000 |
+| analog power, preamplifiers on, back end left out (mW) | 3.4756 | 2.5806 | 5.0390 |
+| analog power, bypassed, back end left out (mW) | 1.0511 | 0.8886 | 1.4435 |
+| READY after PD falls (ns, model) | 106.0000 | 131.5000 | 95.8000 |
 | SNDR, 1024 words near Nyquist (dB, model) | 25.0274 | 25.0309 | 24.9794 |
 | worst DNL with the systematic offsets alone (LSB, model) | 0.0133 | 0.0133 | 0.0133 |
 | offset sigma of the sample's 8 mismatched slices (mV, extracted) | 1.7238 and 3.0430 | 1.6921 and 2.9873 | 1.7991 and 3.0653 |
@@ -250,7 +250,7 @@ The model's parameters and figures at each corner, from the block runs of the sa
 The model lacks the latch's kickback into VIN and the taps through the clock, the back end's power,
 and the 100 ohm source's drop. Its SNDR beside the ideal quantizer's shows what the comparators and
 the taps' motion cost near Nyquist, and beside the transistors' what the model leaves out. In the run
-of commit 2cef862 the 32 words gave 27.1 dB on the ideal quantizer, 25.5 dB on the model and 24.1 dB on
+of commit f8b6c08 the 32 words gave 27.1 dB on the ideal quantizer, 25.5 dB on the model and 24.1 dB on
 transistors, so the taps' motion and the comparators' offsets and pole explain about 1.6 dB of the
 3.0 dB loss and the rest lies in what the model lacks. The model's 32 words take the power bench's
 sampling phases one record (160 ns) later, so that READY is high there at every corner.
@@ -258,7 +258,7 @@ sampling phases one record (160 ns) later, so that READY is high there at every 
 ## Characteristics
 
 <!-- results: written by scripts/results.py -->
-Every figure below comes from one run of `make test` on commit 2cef862 (2026-12-25), whose verdict was SIGNOFF PASS. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from one run of `make test` on commit f8b6c08 (2026-12-25), whose verdict was SIGNOFF PASS. Every bench that holds the comparator slice simulates its extracted layout. "On the schematic" marks a row whose bench also holds blocks that are not drawn (the reference, clock, switch, divider and the back end's cells). Rows that are not met stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -320,7 +320,7 @@ at ss, and the model's slow ramps and long sine.
 
 The model's DNL and INL with the systematic offsets alone at the corner whose mismatch draws give the
 largest median of the worst DNL, with the band that holds 99% of that corner's first sample of 1000
-draws. In the run of commit 2cef862 the three corners tie (a median of 0.12 and 0.23 LSB in the two
+draws. In the run of commit f8b6c08 the three corners tie (a median of 0.12 and 0.23 LSB in the two
 samples), so the plot shows tt:
 
 ![Model DNL and INL](model_linearity.png)
