@@ -87,6 +87,10 @@ returns only a full WAKE count after the supply has come back.
 | VDD dips below the trip point while converting | low from the first word decided in the dip |
 | VDD returns | high a full WAKE count later |
 
+VDD must be up before VREFP, VREFN or VIN is driven above it, because the wells of the PMOS switch
+between VREFP and the ladder and of the preamplifiers' PMOS bypass gates, which sit on VIN and the
+taps, are tied to VDD, and their source-to-well junctions would otherwise conduct into the VDD rail.
+
 ## Bypass
 
 With BYP high the preamplifier tails and their load headers are off and transmission gates connect
